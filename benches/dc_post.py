@@ -1,0 +1,56 @@
+import os
+import sys
+from pathlib import Path
+
+from wrdata import BenchError, read_blocks
+
+CODES = 9
+FILE_NAME = "dc_outp.txt"
+
+
+def read_currents(path):
+    """I(OUTP) in A for codes 0 to 8 from the deck's wrdata file."""
+    blocks = read_blocks(path, ["v-sweep", "i(voutp)"])
+    if len(blocks) != 1:
+        raise BenchError(f"{path} holds {len(blocks)} sweeps, not 1")
+    rows = blocks[0]
+    if len(rows) != CODES:
+        raise BenchError(f"{path} holds {len(rows)} codes, not {CODES}")
+    for expected, (code, _) in enumerate(rows):
+        if abs(code - expected) > 1e-6:
+            raise BenchError(f"{path} holds code {code:g} where code {expected} belongs")
+    return [current for _, current in rows]
+
+
+def figures(currents):
+    """Full scale, endpoint INL, DNL and unit currents, in uA and LSB."""
+    if len(currents) != CODES:
+        raise BenchError(f"{len(currents)} codes given, not {CODES}")
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise BenchError(f"the transfer does not rise from code 0 to code 8 ({currents[0]:.4g} A to {currents[-1]:.4g} A)")
+    inl = max(abs((current - currents[0]) / lsb - code) for code, current in enumerate(currents))
+    steps = [after - before for before, after in zip(currents, currents[1:])]
+    dnl = max(abs(step / lsb - 1) for step in steps)
+    values = {"full_scale_ua": currents[-1] * 1e6, "inl_lsb": inl, "dnl_lsb": dnl}
+    values |= {f"unit{index}_ua": step * 1e6 for index, step in enumerate(steps, start=1)}
+    return values
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = Path(argv[1])
+    else:
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE_NAME
+    try:
+        values = figures(read_currents(path))
+    except BenchError as error:
+        print(f"dc_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

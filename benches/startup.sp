@@ -1,0 +1,22 @@
+* csdac9 start-up with IREF arriving after VDD, code 8
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/spice/csdac9.spice
+.param vdd=3.3
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+vss vss 0 0
+viref iref iref_sense 0
+iref iref_sense vss pwl(0 0 2u 0 2.1u 40u)
+voutp outp 0 1.5
+voutn outn 0 1.5
+ed d 0 vdd 0 1
+
+xdut vdd vss iref d d d d d d d d outp outn csdac9
+
+.control
+tran 1n 8u
+set wr_singlescale
+set wr_vecnames
+wrdata startup_outp.txt i(voutp) i(viref)
+.endc
+.end

@@ -1,0 +1,66 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT, ROOT / "benches"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "spice: runs ngspice on the kit's models (one thread per run)")
+
+
+@pytest.fixture(scope="session")
+def design(tmp_path_factory):
+    """Sizing and schematic made afresh in a folder of this session."""
+    from blocks.csdac9 import schematic, sizing
+
+    folder = tmp_path_factory.mktemp("design")
+    record = sizing.size(folder / "sizing")
+    (folder / "sizing.json").write_text(json.dumps(record))
+    schematic.write_all(folder / "sizing.json", folder / "spice")
+    return {"record": record, "netlist": folder / "spice" / "csdac9.spice", "folder": folder}
+
+
+SCHEMATIC_POINT = """* csdac9 operating point on the schematic
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref iref vss 40u
+voutp outp 0 2.5
+voutn outn 0 2.5
+vd d 0 {vdd}
+xdut vdd vss iref d d d d d d d d outp outn csdac9
+.control
+op
+let vsd_unit1 = v(vdd) - v(xdut.cascode_source1)
+let vsd_unit8 = v(vdd) - v(xdut.cascode_source8)
+let vsd_reference = v(vdd) - v(xdut.cascode_source_reference)
+let vsg_source = v(vdd) - v(iref)
+let vdsat_source = @m.xdut.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let gm_source = @m.xdut.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let id_source = @m.xdut.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let output_current = i(voutp)
+print vsd_unit1 vsd_unit8 vsd_reference vsg_source vdsat_source gm_source id_source output_current
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="session")
+def schematic_points(design):
+    """The schematic's operating point at each corner, code 8, both outputs at 2.5 V."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from blocks.csdac9.sizing import CORNERS
+    import run
+
+    deck = design["folder"] / "schematic_point.sp"
+    deck.write_text(SCHEMATIC_POINT)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run.run, "schematic_point", name, design["folder"] / "point" / name,
+                                  netlist=design["netlist"], deck=deck) for name in CORNERS}
+        return {name: job.result() for name, job in jobs.items()}

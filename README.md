@@ -1,0 +1,30 @@
+# cusplace
+
+cusplace is a Python library of matched-layout primitives for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5), drawn with klayout.db. It draws transistors, taps and guard rings by its own code, and each primitive returns a klayout.db cell with a record of its devices, nets and pins. The first block built with it is csdac9, a 9-level current-steering DAC with eight cascoded PMOS unit cells of 10 uA at 3.3 V.
+
+## Build and test
+
+Two commands do all the set-up on a fresh machine. Each installs the Python packages it needs (numpy, klayout and pytest, with `pip install -e .`), so nothing else is run first.
+
+| Command | Does |
+|---|---|
+| `make` | sizes csdac9 from kit operating points and writes every netlist to build/spice/ and every layout to build/gds/ |
+| `make test` | builds as `make` does, then runs the tests with pytest |
+| `make signoff` | `signoff run signoff/csdac9.toml` on what was just built |
+
+The build needs ngspice, Magic, netgen and KLayout on PATH, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs the three commands above and prints signoff/pending.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine and not kept here. `signoff run signoff/csdac9.toml` runs DRC, LVS and extraction on every cell with a layout, and every row of the specification over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, with its reason.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| cusplace/ | the library |
+| blocks/csdac9/ | sizing, schematic and layout generators of csdac9 |
+| benches/ | ngspice decks and their post scripts |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| tests/ | pytest tests, with own inputs in tests/cases and planted faults in tests/faults |
+| doc/ | design notes and the design review table |
