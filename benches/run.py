@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from blocks.csdac9.sizing import CORNERS, SizingError, kit_library, ngspice, printed  # noqa: E402
 
 NETLIST = ROOT / "build" / "spice" / "csdac9.spice"
-POSTS = {"dc": "dc_post.py", "startup": "startup_post.py", "compliance": "compliance_post.py"}
+POSTS = {"dc": "dc_post.py", "startup": "startup_post.py", "compliance": "compliance_post.py", "settle": "settle_post.py"}
 OWN_LINE = re.compile(r"(?i)^\s*(\.lib\s.*sky130\.lib\.spice|\.include\s.*build/spice/|\.param\s+vdd\s*=|\.temp\b|\.option\s+seed)")
 
 

@@ -103,7 +103,7 @@ def terminal_nets(nets):
 
 def mos(layout, model, w, l, fingers=1, name=None, nets=None, tech=None):
     tech = tech or load("sky130")
-    limits = tech.device(model)
+    polarity = tech.device(model).polarity
     if isinstance(fingers, bool) or not isinstance(fingers, int):
         raise LayoutError(f"fingers must be a whole number, got {fingers!r}")
     if fingers < 1:
@@ -112,18 +112,18 @@ def mos(layout, model, w, l, fingers=1, name=None, nets=None, tech=None):
     l_nm = tech.nm(l, "L")
     if w_nm <= 0:
         raise LayoutError(f"W must be positive, got {w} um")
-    if l_nm < tech.nm(limits.l_min):
-        raise LayoutError(f"L = {l} um is below the {model} minimum of {limits.l_min} um")
+    if l_nm < tech.nm(tech.l_min(model)):
+        raise LayoutError(f"L = {l} um is below the {model} minimum of {tech.l_min(model)} um")
     if w_nm % (fingers * tech.grid_nm):
         raise LayoutError(f"W per finger = {w}/{fingers} um is off the {tech.grid} um grid")
     finger_w = w_nm // fingers
-    if finger_w < tech.nm(limits.w_min):
+    if finger_w < tech.nm(tech.w_min(model)):
         raise LayoutError(f"W per finger = {finger_w / 1000:g} um is below the {model} "
-                          f"minimum of {limits.w_min} um")
+                          f"minimum of {tech.w_min(model)} um")
     terminals = terminal_nets(nets)
 
     sketch = Sketch(tech)
-    draw_mos(sketch, tech, limits.polarity, finger_w, l_nm, fingers, terminals)
+    draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals)
     cell, pins = sketch.commit(layout, name or f"{model}_w{number_tag(w)}_l{number_tag(l)}_f{fingers}")
     device = Device(cell.name, model, w_nm / 1000, l_nm / 1000, fingers, terminals)
     return Primitive(cell, [device], pins, set(terminals.values()))

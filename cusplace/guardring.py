@@ -10,6 +10,7 @@ from cusplace.tech import load
 # RING
 
 def ring(layout, kind, inner_box, net, width=None, spacing=None, name=None, tech=None):
+    """Closed tap ring whose hole is inner_box grown by spacing (the kit's clearance by default)."""
     tech = tech or load("sky130")
     check_kind(kind)
     check_net(net, "ring")
@@ -24,6 +25,8 @@ def ring(layout, kind, inner_box, net, width=None, spacing=None, name=None, tech
         raise LayoutError(f"ring width = {width} um is below the minimum of "
                           f"{tech.tap_width() / 1000:g} um")
     spacing_nm = tech.ring_clearance(kind) if spacing is None else tech.nm(spacing, "ring spacing")
+    if spacing_nm < 0:
+        raise LayoutError(f"ring spacing must not be negative, got {spacing} um")
 
     hole = db.Box(left, bottom, right, top).enlarged(spacing_nm, spacing_nm)
     outer = hole.enlarged(width_nm, width_nm)

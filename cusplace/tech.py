@@ -35,6 +35,8 @@ SKY130_LAYERS = {
 # SKY130 PERIPHERY RULES (um, um2 for areas)
 
 SKY130_RULES = {
+    # grid
+    "x.1b": 0.005,
     # nwell
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
@@ -136,21 +138,20 @@ SKY130_RULES = {
 
 
 @dataclass(frozen=True)
-class DeviceLimits:
+class DeviceModel:
     model: str
     spice_name: str
     polarity: str
-    l_min: float
-    w_min: float
+    bin_l_min: float
+    bin_w_min: float
 
 
-# The minimum W is the larger of the model bins' wmin (0.42 um) and the
-# thick-oxide diffusion width difftap.14, so that neither is broken alone.
+# Smallest L and W of the kit's model bins (lmin 5E-7, wmin 4.2E-7 in the combined models)
 SKY130_DEVICES = {
-    "pfet_g5v0d10v5": DeviceLimits("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
-                                   "p", l_min=0.50, w_min=0.42),
-    "nfet_g5v0d10v5": DeviceLimits("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5",
-                                   "n", l_min=0.50, w_min=0.42),
+    "pfet_g5v0d10v5": DeviceModel("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "p",
+                                  bin_l_min=0.50, bin_w_min=0.42),
+    "nfet_g5v0d10v5": DeviceModel("nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", "n",
+                                  bin_l_min=0.50, bin_w_min=0.42),
 }
 
 
@@ -184,6 +185,13 @@ class Tech:
             known = ", ".join(sorted(self.devices))
             raise LayoutError(f"unknown device '{model}' in kit {self.name}; known: {known}") from None
 
+    def l_min(self, model):
+        return max(self.device(model).bin_l_min, self.rule("poly.13"))
+
+    def w_min(self, model):
+        """Per finger: the model bins, the channel width rule and the thick-oxide diffusion width."""
+        return max(self.device(model).bin_w_min, self.rule("difftap.2"), self.rule("difftap.14"))
+
     # GRID
 
     def nm(self, value, what="value"):
@@ -211,13 +219,15 @@ class Tech:
 
     # DERIVED PITCHES AND WIDTHS (nm)
 
+    CUT_RULES = {"licon1": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2"), "via": ("via.1a", "via.2")}
+
     def contact_size(self, cut):
-        return {"licon1": self.rule_nm("licon.1"), "mcon": self.rule_nm("ct.1"),
-                "via": self.rule_nm("via.1a")}[cut]
+        if cut not in self.CUT_RULES:
+            raise LayoutError(f"no contact rules for layer '{cut}'")
+        return self.rule_nm(self.CUT_RULES[cut][0])
 
     def contact_pitch(self, cut):
-        spacing = {"licon1": "licon.2", "mcon": "ct.2", "via": "via.2"}[cut]
-        return self.contact_size(cut) + self.rule_nm(spacing)
+        return self.contact_size(cut) + self.rule_nm(self.CUT_RULES[cut][1])
 
     def cut_positions(self, lo, hi, cut):
         """Left or lower edges of as many cuts as fit in [lo, hi] at the cut pitch, centred."""
@@ -285,7 +295,7 @@ class Tech:
 
 
 KITS = {
-    "sky130": lambda: Tech("sky130", 0.005, SKY130_LAYERS, SKY130_RULES, SKY130_DEVICES),
+    "sky130": lambda: Tech("sky130", SKY130_RULES["x.1b"], SKY130_LAYERS, SKY130_RULES, SKY130_DEVICES),
 }
 
 

@@ -1,7 +1,10 @@
 import pytest
 
+import math
+
 import compliance_post
 import dc_post
+import settle_post
 import startup_post
 from wrdata import BenchError
 
@@ -178,3 +181,55 @@ def test_startup_still_moving_fails():
 def test_startup_missing_file_fails(tmp_path, capsys):
     assert startup_post.main(["startup_post.py", str(tmp_path / "none.txt")]) != 0
     assert capsys.readouterr().out == ""
+
+
+# SETTLING
+
+def settle_rows(rise_tau, fall_tau, step=1e-9, end=8e-6):
+    """Full-scale steps at 2 us and 5 us, each a single pole."""
+    rows, time, full = [], 0.0, 0.8
+    while time <= end + 1e-15:
+        if time < 2e-6:
+            outp, drive = 0.0, 0.0
+        elif time < 5e-6:
+            outp, drive = full * (1 - math.exp(-(time - 2e-6) / rise_tau)), 3.3
+        else:
+            start = full * (1 - math.exp(-3e-6 / rise_tau))
+            outp, drive = start * math.exp(-(time - 5e-6) / fall_tau), 0.0
+        rows.append([time, outp, full - outp, drive])
+        time += step
+    return rows
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(11e-9, 20e-9), (20e-9, 11e-9)])
+def test_settle_worst_edge_in_both_orders(rise_tau, fall_tau):
+    # A single pole settles to 0.5 LSB of 8 LSB after ln(16) tau.
+    assert settle_post.settle_time(settle_rows(rise_tau, fall_tau)) == pytest.approx(20e-9 * math.log(16), abs=2e-9)
+
+
+def test_settle_unsettled_output_fails():
+    with pytest.raises(BenchError, match="not settled"):
+        settle_post.settle_time(settle_rows(11e-9, 2e-6))
+
+
+def test_settle_dead_output_fails():
+    rows = [[time, 0.0, 0.0, drive] for time, _, _, drive in settle_rows(11e-9, 11e-9)]
+    with pytest.raises(BenchError, match="not full scale"):
+        settle_post.settle_time(rows)
+
+
+def test_settle_missing_file_fails(tmp_path, capsys):
+    assert settle_post.main(["settle_post.py", str(tmp_path / "none.txt")]) != 0
+    assert capsys.readouterr().out == ""
+
+
+# DC DECK
+
+@pytest.mark.spice
+def test_dc_deck_on_schematic(design, tmp_path):
+    import run
+
+    values = run.run("dc", "tt", tmp_path, netlist=design["netlist"])
+    print(" ".join(f"{name}={value:.5g}" for name, value in values.items()))
+    assert 76 <= values["full_scale_ua"] <= 84
+    assert sorted(values) == sorted(["full_scale_ua", "inl_lsb", "dnl_lsb", *(f"unit{unit}_ua" for unit in range(1, 9))])

@@ -18,8 +18,8 @@ def new_layout():
 def extract(layout, cell, polarity):
     """MOS devices on our own connectivity, fingers combined, nets named by the pin labels."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*TECH.layer(name)), name)
-              for name in ("nwell", "hvi", "diff", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")}
+    names = ("nwell", "hvi", "diff", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
+    layers = {name: l2n.make_layer(layout.layer(*TECH.layer(name)), name) for name in names}
     labels = {name: l2n.make_text_layer(layout.layer(*TECH.layer(name)), name)
               for name in ("met1.label", "met2.label")}
     gate = layers["diff"] & layers["poly"]

@@ -67,9 +67,10 @@ def test_ptap_ring_has_no_well():
 @pytest.mark.parametrize("kind, box, width, spacing, message", [
     ("xtap", INNER, None, None, "unknown tap kind 'xtap'"),
     ("ntap", INNER, 0.285, None, "ring width = 0.285 um is below the minimum of 0.29 um"),
-    ("ntap", db.DBox(0, 0, 6.0025, 4), None, None, "inner box right = 6.0025 um is off the 0.005 um grid"),
+    ("ntap", db.DBox(0, 0, 6.0025, 4), None, None, "inner box right = 6.0025 um is off the"),
     ("ptap", db.DBox(0, 0, 0.5, 4), None, 0, "ring too small for a licon1"),
     ("ptap", (0, 0, 6, 4), None, None, "inner box must be"),
+    ("ptap", INNER, None, -0.1, "ring spacing must not be negative"),
 ])
 def test_bad_ring_fails_and_draws_nothing(kind, box, width, spacing, message):
     layout = new_layout()

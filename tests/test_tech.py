@@ -33,6 +33,8 @@ def test_layout_error_is_a_value_error():
     ("rule", "poly.99", "no rule 'poly.99'"),
     ("layer", "met9", "no layer 'met9'"),
     ("device", "xfet_g5v0d10v5", "unknown device 'xfet_g5v0d10v5'"),
+    ("contact_size", "via9", "no contact rules for layer 'via9'"),
+    ("track_width", "met4", "no track width for layer 'met4'"),
 ])
 def test_unknown_names_fail(sky130, lookup, argument, message):
     with pytest.raises(LayoutError, match=message):
@@ -82,3 +84,29 @@ def test_cut_positions_fit_and_centre(sky130):
     assert sky130.cut_positions(0, 170, "licon1") == [0]
     assert sky130.cut_positions(0, 510, "licon1") == [0, 340]
     assert sky130.cut_positions(0, 520, "licon1") == [5, 345]
+
+
+def variant(rules=None, bin_l_min=0.5, bin_w_min=0.42):
+    model = tech.DeviceModel("pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "p", bin_l_min, bin_w_min)
+    devices = {"pfet_g5v0d10v5": model}
+    rules = {**tech.SKY130_RULES, **(rules or {})}
+    return tech.Tech("sky130", 0.005, tech.SKY130_LAYERS, rules, devices)
+
+
+def test_minimum_l_takes_the_larger_of_bin_and_rule():
+    assert variant().l_min("pfet_g5v0d10v5") == 0.5
+    assert variant(bin_l_min=0.6).l_min("pfet_g5v0d10v5") == 0.6
+    assert variant({"poly.13": 0.7}).l_min("pfet_g5v0d10v5") == 0.7
+
+
+def test_minimum_w_takes_the_largest_of_bin_and_rules():
+    assert variant().w_min("pfet_g5v0d10v5") == 0.42
+    assert variant(bin_w_min=0.45).w_min("pfet_g5v0d10v5") == 0.45
+    assert variant({"difftap.14": 0.5}).w_min("pfet_g5v0d10v5") == 0.5
+    assert variant({"difftap.2": 0.55}).w_min("pfet_g5v0d10v5") == 0.55
+
+
+def test_gate_contact_gap_takes_the_largest_rule():
+    assert variant({"licon.14": 0.3}).gate_contact_gap() == 300
+    assert variant({"npc.4": 0.2}).gate_contact_gap() == 300
+    assert variant({"psd.5a": 0.2}).gate_contact_gap() == 310

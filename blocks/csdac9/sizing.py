@@ -467,7 +467,8 @@ def tables(record):
     design, devices, corners = record["design"], record["devices"], record["corners"]
     segment = devices["source_segment"]
     out = []
-    out.append("Operating points of the test devices at 10 uA (M1 W/L 112/5.6, M2 W/L 40/1, VSD 0.25 V each)\n")
+    out.append(f"Operating points of the test devices at {UNIT_CURRENT * 1e6:g} uA (M1 W/L {TEST_SOURCE[0]:g}/{TEST_SOURCE[1]:g}, "
+               f"M2 W/L {TEST_CASCODE[0]:g}/{TEST_CASCODE[1]:g}, VSD {TEST_VSD:g} V each)\n")
     out.append("| Corner | VSG(M1) V | gm/ID(M1) 1/V | VDSAT(M1) V | VT(M1) V | VSG(M2) V | VDSAT(M2) V | VT(M2) V | body effect on VSG(M2) mV |")
     out.append("|---|---|---|---|---|---|---|---|---|")
     for name, point in corners.items():

@@ -1,0 +1,23 @@
+* csdac9 full-scale settling into 10 kOhm and 1 pF
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/spice/csdac9.spice
+.param vdd=3.3
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref iref vss 40u
+rp outp vss 10k
+cp outp vss 1p
+rn outn vss 10k
+cn outn vss 1p
+vd d 0 pulse(0 {vdd} 2u 1n 1n 3u 8u)
+
+xdut vdd vss iref d d d d d d d d outp outn csdac9
+
+.control
+tran 0.2n 8u
+set wr_singlescale
+set wr_vecnames
+wrdata settle_out.txt v(outp) v(outn) v(d)
+.endc
+.end
