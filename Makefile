@@ -35,7 +35,7 @@ $(GDS) &: build/sizing.json blocks/csdac9/layout.py $(LIBRARY)
 
 # TEST
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 # SIGNOFF
 signoff: all

@@ -10,8 +10,24 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 
+FIGURES = []
+
+
 def pytest_configure(config):
     config.addinivalue_line("markers", "spice: runs ngspice on the kit's models (one thread per run)")
+
+
+def pytest_terminal_summary(terminalreporter):
+    if FIGURES:
+        terminalreporter.section("measured figures")
+        for line in FIGURES:
+            terminalreporter.write_line(line)
+
+
+@pytest.fixture
+def figure():
+    """Records a measured line for the run's summary, so that CI prints it."""
+    return FIGURES.append
 
 
 @pytest.fixture(scope="session")

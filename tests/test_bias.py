@@ -17,18 +17,18 @@ def corner_cases():
 
 
 @pytest.mark.parametrize("corner", list(corner_cases()))
-def test_source_vsd_holds_design_value(design, schematic_points, corner):
+def test_source_vsd_holds_design_value(design, schematic_points, corner, figure):
     target = design["record"]["design"]["vsd_source"]
     point = schematic_points[corner]
-    print(f"{corner}: VSD(M1) unit 1 {point['vsd_unit1']:.4f} V, unit 8 {point['vsd_unit8']:.4f} V, "
+    figure(f"{corner}: VSD(M1) unit 1 {point['vsd_unit1']:.4f} V, unit 8 {point['vsd_unit8']:.4f} V, "
           f"reference {point['vsd_reference']:.4f} V, design {target:.4f} V")
     for name in ("vsd_unit1", "vsd_unit8", "vsd_reference"):
         assert abs(point[name] - target) <= TOLERANCE, f"{name} is {point[name]:.4f} V against {target:.4f} V"
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_source_stays_saturated(schematic_points, corner):
+def test_source_stays_saturated(schematic_points, corner, figure):
     point = schematic_points[corner]
     margin = point["vsd_unit1"] - point["vdsat_source"]
-    print(f"{corner}: VSD(M1) - VDSAT(M1) = {1e3 * margin:.1f} mV")
+    figure(f"{corner}: VSD(M1) - VDSAT(M1) = {1e3 * margin:.1f} mV")
     assert margin >= MARGIN

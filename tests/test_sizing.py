@@ -10,11 +10,11 @@ SAMPLES = 40
 SEED = 11
 
 
-def test_source_point_against_schematic(design, schematic_points):
+def test_source_point_against_schematic(design, schematic_points, figure):
     predicted = design["record"]["corners"]["tt"]
     point = schematic_points["tt"]
     gm_id = point["gm_source"] / point["id_source"]
-    print(f"tt: VSG predicted {predicted['vsg']:.4f} V, schematic {point['vsg_source']:.4f} V; "
+    figure(f"tt: VSG predicted {predicted['vsg']:.4f} V, schematic {point['vsg_source']:.4f} V; "
           f"gm/ID predicted {predicted['gm_id']:.3f} /V, schematic {gm_id:.3f} /V")
     assert point["vsg_source"] == pytest.approx(predicted["vsg"], rel=0.05)
     assert gm_id == pytest.approx(predicted["gm_id"], rel=0.05)
@@ -37,7 +37,7 @@ def sigma_deck(netlist, segments, copies):
     return "\n".join(lines)
 
 
-def test_unit_sigma_against_monte_carlo(design, tmp_path):
+def test_unit_sigma_against_monte_carlo(design, tmp_path, figure):
     record = design["record"]
     predicted = record["sigma"]["tt"]["sigma_over_mean"]
     log = ngspice(sigma_deck(design["netlist"], record["design"]["segments_per_unit"], SAMPLES), tmp_path)
@@ -45,7 +45,7 @@ def test_unit_sigma_against_monte_carlo(design, tmp_path):
     currents = [values[f"unit{index}"] for index in range(1, SAMPLES + 1)]
     mean = sum(currents) / SAMPLES
     sigma = math.sqrt(sum((current - mean) ** 2 for current in currents) / (SAMPLES - 1))
-    print(f"tt: unit {mean * 1e6:.4f} uA, sigma/mean {100 * sigma / mean:.3f} % over {SAMPLES} draws, "
+    figure(f"tt: unit {mean * 1e6:.4f} uA, sigma/mean {100 * sigma / mean:.3f} % over {SAMPLES} draws, "
           f"predicted {100 * predicted:.3f} %")
     assert len(set(currents)) == SAMPLES
     assert sigma / mean == pytest.approx(predicted, rel=0.20)

@@ -1,0 +1,56 @@
+Design review of csdac9
+=======================
+
+The plan of csdac9 had two reviews. The first (findings R1 to R6) was made before any code, and the plan was fixed for it. The second (cases S1 and S2) came from a reading of the fixed plan and found two faults in the cascode bias. The table gives each failing case, what we did about it, and the test or run that covers it. Where the covering part belongs to a later stage, the row says so.
+
+The figures quoted here come from ``signoff run signoff/csdac9.toml`` on the schematic (items ROW/schematic, since csdac9 has no layout yet) and from ``python3 -m pytest -s tests/test_bias.py tests/test_sizing.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The unit sigma budget left out the reference M1R, which every sample redraws and which moves all units together.
+     - high
+     - M1R is four unit copies (sixteen segments) and IREF is 40 uA. blocks/csdac9/sizing.py budgets gm/ID x sqrt(sigma(VT,M1)^2 + sigma(VT,M1R)^2) and predicts 0.607 % at tt.
+     - tests/test_sizing.py, test_unit_sigma_against_monte_carlo (40 fixed-seed draws of one unit with its reference at tt, within 20 %, gave 0.558 %). Rows unit_sigma_1 to unit_sigma_8 on the schematic at three corners with 40 samples each (worst 0.90 % at ff_cold). The same rows after extraction wait for the unit array.
+   * - R2
+     - Matching was sized from the gm/ID at tt, but gm/ID is highest at ff_cold.
+     - high
+     - sizing.py takes gm/ID from a kit operating point at each corner (10.9, 9.2 and 12.6 /V at tt, ss_hot and ff_cold) and sizes M1 at ff_cold for 0.7 %, 584 um^2 per unit.
+     - The printed tables of ``python3 -m blocks.csdac9.sizing``, quoted in doc/sizing.md. Rows unit_sigma_1 to unit_sigma_8 at ff_cold on the schematic. tests/test_sizing.py, test_source_point_against_schematic holds the predicted VSG and gm/ID at tt to an ngspice operating point within 5 %.
+   * - R3
+     - Body effect raises VSG(M2) by about 75 mV over a plain diode, so VSD(M1) fell below VDSAT at ss_hot.
+     - high
+     - M5 sees M2's source-to-well voltage because it sits on a replica of M1. After S1 that replica is the triode device M6. VSD(M1) on the schematic is 0.229 V, 0.267 V and 0.199 V at tt, ss_hot and ff_cold against a design value of 0.265 V. The margin over VDSAT is 66 mV to 73 mV at every corner. The review asked for +/- 30 mV around the design value, and that is missed at tt and ff_cold because the triode replica follows VDSAT.
+     - tests/test_bias.py, test_source_vsd_holds_design_value (passes at ss_hot, listed misses at tt and ff_cold) and test_source_stays_saturated (50 mV margin at every corner). Row compliance on the schematic (0.20 % at ss_hot). The crossings run is a later stage.
+   * - R4
+     - One flip-flop per switching block cannot tell a running sum of +1 from 0.
+     - high
+     - Two flip-flops per block, as in the plan.
+     - Later stage, the encoder issue. Nothing of the encoder is built yet.
+   * - R5
+     - The compliance bench printed a fraction against a row in percent.
+     - high
+     - benches/compliance_post.py prints 100 x (max - min)/mean.
+     - tests/test_benches.py, test_compliance_just_past_one_percent and test_compliance_worst_unit_in_both_orders (hand-computed sweeps). The fault compliance_cliff is a later stage.
+   * - R6
+     - The 15 dB in-band DEM target is missed on about one sample in five with first-order shaping.
+     - medium
+     - The row is stretch and takes the worst sample against the end-point line.
+     - Later stage, the dem bench.
+   * - S1
+     - The plan's bias stacked M5 on a replica of M1 with gate VBP, fed by a 10 uA NMOS mirror. Two equal current sources in series leave VBC to their output resistances, so 1 % of mismatch moves it by hundreds of millivolts. The compliance row has no mismatch samples, so such chips would pass every row.
+     - high
+     - The replica's gate is tied to VBC so that it works in triode (M6, sized for 0.265 V at 10 uA at ss_hot), and M5 has M2's current density. sizing.py shows the plan's version moving 36 mV to 88 mV per 1 % of current error.
+     - Own row compliance_mismatch, stretch until the layout exists, on the schematic over 40 samples at each corner (worst 0.22 % at ss_hot). tests/test_bias.py as for R3.
+   * - S2
+     - If the NMOS mirror that pulls VBC down is fed by a cascoded copy, the bias has a zero-current state when IREF arrives after VDD.
+     - high
+     - The NMOS mirror is fed by M7, a copy of one unit's M1 with no cascode, so a low VBP starts it whatever VBC is.
+     - benches/startup.sp with own row startup, stretch until the layout exists: IREF applied 2 us after VDD, 341 ns to 437 ns over the three corners on the schematic against 1000 ns.
