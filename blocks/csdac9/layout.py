@@ -234,7 +234,7 @@ def two_row_cell(name, p_parts, n_parts, ports):
     n_bottom = TECH.snap_down(n_top - clearance - n_height)
     shift = 0
     while True:
-        n_lanes, _ = place_row(canvas_stub(canvas), n_parts, "VSS", shift, n_bottom)
+        n_lanes, _ = place_row(DryRun(canvas), n_parts, "VSS", shift, n_bottom)
         if not lanes_clash(p_lanes, n_lanes):
             break
         shift += 100
@@ -250,7 +250,7 @@ def two_row_cell(name, p_parts, n_parts, ports):
     return canvas
 
 
-class canvas_stub:
+class DryRun:
     """Placement dry run: the same geometry, with nothing drawn."""
 
     def __init__(self, canvas):
