@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from wrdata import BenchError, read_blocks
+from wrdata import BenchError, post, read_blocks
 
 UNITS = 8
 LOW, HIGH = 0.5, 2.5
@@ -26,14 +24,7 @@ def unit_shifts(blocks):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE_NAME
-    try:
-        shifts = unit_shifts(read_blocks(path, ["v-sweep", "i(voutp)"]))
-    except BenchError as error:
-        print(f"compliance_post: {error}", file=sys.stderr)
-        return 1
-    print(f"unit_shift_pct = {max(shifts):.6g}")
-    return 0
+    return post(argv, FILE_NAME, lambda path: {"unit_shift_pct": max(unit_shifts(read_blocks(path, ["v-sweep", "i(voutp)"])))})
 
 
 if __name__ == "__main__":

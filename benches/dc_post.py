@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from wrdata import BenchError, read_blocks
+from wrdata import BenchError, post, read_blocks
 
 CODES = 9
 FILE_NAME = "dc_outp.txt"
@@ -38,18 +36,7 @@ def figures(currents):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    else:
-        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE_NAME
-    try:
-        values = figures(read_currents(path))
-    except BenchError as error:
-        print(f"dc_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post(argv, FILE_NAME, lambda path: figures(read_currents(path)))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from wrdata import BenchError, read_blocks
+from wrdata import BenchError, post, read_run
 
 LOAD = 10e3
 LSB = 10e-6 * LOAD
@@ -59,17 +57,7 @@ def settle_time(rows):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE_NAME
-    try:
-        blocks = read_blocks(path, ["time", "v(outp)", "v(outn)", "v(d)"])
-        if len(blocks) != 1:
-            raise BenchError(f"{path} holds {len(blocks)} runs, not 1")
-        seconds = settle_time(blocks[0])
-    except BenchError as error:
-        print(f"settle_post: {error}", file=sys.stderr)
-        return 1
-    print(f"t_settle_ns = {seconds * 1e9:.6g}")
-    return 0
+    return post(argv, FILE_NAME, lambda path: {"t_settle_ns": 1e9 * settle_time(read_run(path, ["time", "v(outp)", "v(outn)", "v(d)"]))})
 
 
 if __name__ == "__main__":

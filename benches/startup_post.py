@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from wrdata import BenchError, read_blocks
+from wrdata import BenchError, post, read_run
 
 FULL_SCALE = 80e-6
 CODE = 8
@@ -44,17 +42,7 @@ def start_time(rows):
 
 
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / FILE_NAME
-    try:
-        blocks = read_blocks(path, ["time", "i(voutp)", "i(viref)"])
-        if len(blocks) != 1:
-            raise BenchError(f"{path} holds {len(blocks)} runs, not 1")
-        seconds = start_time(blocks[0])
-    except BenchError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    print(f"t_start_ns = {seconds * 1e9:.6g}")
-    return 0
+    return post(argv, FILE_NAME, lambda path: {"t_start_ns": 1e9 * start_time(read_run(path, ["time", "i(voutp)", "i(viref)"]))})
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -33,3 +35,24 @@ def read_blocks(path, header):
     if not blocks:
         raise BenchError(f"{path} is empty")
     return blocks
+
+
+def read_run(path, header):
+    """The rows of a wrdata file that holds exactly one run."""
+    blocks = read_blocks(path, header)
+    if len(blocks) != 1:
+        raise BenchError(f"{path} holds {len(blocks)} runs, not 1")
+    return blocks[0]
+
+
+def post(argv, file_name, measure):
+    """A post script's main: measure(path) gives the figures, printed as name = value, or exit 1."""
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / file_name
+    try:
+        values = measure(path)
+    except BenchError as error:
+        print(f"{Path(argv[0]).stem}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
