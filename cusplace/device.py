@@ -123,10 +123,10 @@ def mos(layout, model, w, l, fingers=1, name=None, nets=None, tech=None):
     terminals = terminal_nets(nets)
 
     sketch = Sketch(tech)
-    draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals)
+    frame = draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals)
     cell, pins = sketch.commit(layout, name or f"{model}_w{number_tag(w)}_l{number_tag(l)}_f{fingers}")
     device = Device(cell.name, model, w_nm / 1000, l_nm / 1000, fingers, terminals)
-    return Primitive(cell, [device], pins, set(terminals.values()))
+    return Primitive(cell, [device], pins, set(terminals.values()), frame)
 
 
 def draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals):
@@ -201,6 +201,18 @@ def draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals):
     drain_bar = sketch.box("met2", drains[0]["centre"] - via // 2 - r("m2.5"), via_y - r("m2.4"),
                            drains[-1]["centre"] + via // 2 + r("m2.5"), via_y + via + r("m2.4"))
 
+    # Ties of a terminal on the source's net: each drain strip down to the source rail, and the
+    # gate rail to the first source strip
+    if terminals["d"] == terminals["s"]:
+        for column in drains:
+            sketch.box("met1", column["centre"] - strip // 2, source_top - rail,
+                       column["centre"] + strip // 2, column["low"])
+    if terminals["g"] == terminals["s"]:
+        first = sources[0]
+        sketch.box("met1", first["centre"] - strip // 2, first["high"] - strip,
+                   first["centre"] + strip // 2, gate_rail.top)
+        sketch.box("met1", first["centre"] - strip // 2, gate_rail.bottom, gate_rail.left + strip, gate_rail.top)
+
     # Implant, thick oxide and well
     if polarity == "p":
         sketch.rect("psdm", diff.enlarged(r("psd.5a"), r("psd.5a")))
@@ -215,6 +227,12 @@ def draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals):
     sketch.pin(terminals["s"], "met1", source_rail)
     sketch.pin(terminals["g"], "met1", gate_rail)
     sketch.pin(terminals["d"], "met2", drain_bar)
+    return {"diff": diff, "source_rail": source_rail, "gate_rail": gate_rail, "drain_bar": drain_bar,
+            "source_strips": [db.Box(column["centre"] - strip // 2, source_top - rail,
+                                     column["centre"] + strip // 2, column["high"]) for column in sources],
+            "drain_strips": [db.Box(column["centre"] - strip // 2, column["low"],
+                                    column["centre"] + strip // 2, column["high"]) for column in drains],
+            "drain_via_y": via_y + via // 2}
 
 
 # TAP

@@ -30,6 +30,7 @@ class Primitive:
     devices: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     nets: set = field(default_factory=set)
+    frame: dict = field(default_factory=dict)
 
     def pins_of(self, net):
         found = [pin for pin in self.pins if pin.net == net]

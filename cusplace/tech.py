@@ -123,6 +123,17 @@ SKY130_RULES = {
     "m2.4": 0.055,
     "m2.5": 0.085,
     "m2.6": 0.0676,
+    # via2
+    "via2.1a": 0.20,
+    "via2.2": 0.20,
+    "via2.4": 0.04,
+    "via2.4a": 0.085,
+    "via2.5": 0.085,
+    # met3
+    "m3.1": 0.30,
+    "m3.2": 0.30,
+    "m3.4": 0.065,
+    "m3.6": 0.24,
     # hvi
     "hvi.1": 0.60,
     "hvi.2a": 0.70,
@@ -219,7 +230,8 @@ class Tech:
 
     # DERIVED PITCHES AND WIDTHS (nm)
 
-    CUT_RULES = {"licon1": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2"), "via": ("via.1a", "via.2")}
+    CUT_RULES = {"licon1": ("licon.1", "licon.2"), "mcon": ("ct.1", "ct.2"), "via": ("via.1a", "via.2"),
+                 "via2": ("via2.1a", "via2.2")}
 
     def contact_size(self, cut):
         if cut not in self.CUT_RULES:
@@ -264,6 +276,45 @@ class Tech:
         if spacing is None:
             raise LayoutError(f"no track pitch for layer '{metal}'")
         return self.track_width(metal) + self.rule_nm(spacing)
+
+    # VIA PADS AND THE ROUTING GRID (nm)
+
+    VIA_ENCLOSURES = {("via", "met1"): "via.5a", ("via", "met2"): "m2.5",
+                      ("via2", "met2"): "via2.4a", ("via2", "met3"): "via2.5"}
+    SPACING_RULES = {"met1": "m1.2", "met2": "m2.2", "met3": "m3.2"}
+    WIDTH_RULES = {"met1": "m1.1", "met2": "m2.1", "met3": "m3.1"}
+
+    def cut_between(self, lower, upper):
+        cut = {("met1", "met2"): "via", ("met2", "met3"): "via2"}.get((lower, upper))
+        if cut is None:
+            raise LayoutError(f"no via from {lower} to {upper}")
+        return cut
+
+    def via_pad(self, metal):
+        """Square pad that encloses every via it meets on both sides by the two-edge enclosure."""
+        sizes = [self.contact_size(cut) + 2 * self.rule_nm(rule)
+                 for (cut, layer), rule in self.VIA_ENCLOSURES.items() if layer == metal]
+        if not sizes:
+            raise LayoutError(f"no via pad for layer '{metal}'")
+        return max(sizes)
+
+    def spacing(self, metal):
+        if metal not in self.SPACING_RULES:
+            raise LayoutError(f"no spacing rule for layer '{metal}'")
+        return self.rule_nm(self.SPACING_RULES[metal])
+
+    def min_width(self, metal):
+        if metal not in self.WIDTH_RULES:
+            raise LayoutError(f"no width rule for layer '{metal}'")
+        return self.rule_nm(self.WIDTH_RULES[metal])
+
+    def lane_pitch(self):
+        """Vertical lanes on met1 or met3, each a via pad wide."""
+        return max(self.via_pad(metal) + self.spacing(metal) for metal in ("met1", "met3"))
+
+    def channel_pitch(self):
+        """Horizontal tracks on met2, each a via pad wide."""
+        return self.via_pad("met2") + self.spacing("met2")
 
     def rail_width(self):
         """A met1 rail that holds one row of mcons with the one-direction enclosure."""

@@ -10,6 +10,7 @@ PORTS = {
     "csdac9_seg": ["DRAIN", "GATE", "VDD"],
     "csdac9_slice": ["VDD", "VSS", "VBC", "CASCODE_SOURCE", "D", "OUTP", "OUTN"],
     "csdac9_bias": ["VDD", "VSS", "VBP", "VBC", "CASCODE_SOURCE"],
+    "csdac9_array": ["VDD", "VBP", *(f"CASCODE_SOURCE{unit}" for unit in range(1, 9)), "CASCODE_SOURCE_REFERENCE"],
     "csdac9": ["VDD", "VSS", "IREF", *(f"D{unit}" for unit in range(1, 9)), "OUTP", "OUTN"],
 }
 
@@ -57,16 +58,26 @@ def bias(sizing):
     return cell
 
 
-def top(sizing):
+def array(sizing):
     design = sizing["design"]
     units, segments, copies = design["units"], design["segments_per_unit"], design["reference_copies"]
-    seg, unit_slice, bias_cell = segment(sizing), slice_cell(sizing), bias(sizing)
-    cell = Subcircuit("csdac9", PORTS["csdac9"])
+    seg = segment(sizing)
+    cell = Subcircuit("csdac9_array", ["VDD", "VBP", *(f"CASCODE_SOURCE{unit}" for unit in range(1, units + 1)),
+                                       "CASCODE_SOURCE_REFERENCE"])
     for unit in range(1, units + 1):
         for index in range(1, segments + 1):
-            cell.instance(f"XU{unit}_{index}", seg, [f"CASCODE_SOURCE{unit}", "IREF", "VDD"])
+            cell.instance(f"XU{unit}_{index}", seg, [f"CASCODE_SOURCE{unit}", "VBP", "VDD"])
     for index in range(1, segments * copies + 1):
-        cell.instance(f"XR_{index}", seg, ["CASCODE_SOURCE_REFERENCE", "IREF", "VDD"])
+        cell.instance(f"XR_{index}", seg, ["CASCODE_SOURCE_REFERENCE", "VBP", "VDD"])
+    return cell
+
+
+def top(sizing):
+    units = sizing["design"]["units"]
+    sources, unit_slice, bias_cell = array(sizing), slice_cell(sizing), bias(sizing)
+    cell = Subcircuit("csdac9", PORTS["csdac9"])
+    cell.instance("XARRAY", sources, ["VDD", "IREF", *(f"CASCODE_SOURCE{unit}" for unit in range(1, units + 1)),
+                                      "CASCODE_SOURCE_REFERENCE"])
     for unit in range(1, units + 1):
         cell.instance(f"XSLICE{unit}", unit_slice,
                       ["VDD", "VSS", "VBC", f"CASCODE_SOURCE{unit}", f"D{unit}", "OUTP", "OUTN"])
@@ -81,7 +92,7 @@ def write_all(sizing_path, folder):
     sizing = json.loads(path.read_text())
     folder = Path(folder)
     whole = top(sizing)
-    written = [write(folder / f"{cell.name}.spice", cell, COMMAND) for cell in whole.children]
+    written = [write(folder / f"{cell.name}.spice", cell, COMMAND) for cell in whole.hierarchy()[:-1]]
     written.append(write(folder / "csdac9.spice", whole, COMMAND))
     return written
 

@@ -1,0 +1,162 @@
+import time
+from fractions import Fraction
+
+import pytest
+
+from cusplace import array
+from cusplace.primitive import LayoutError
+
+SOURCES = {**{str(index): 4 for index in range(1, 9)}, "reference": 16}
+LABELS = {"reference": "R"}
+UNIT_NEIGHBOURS = 1
+REFERENCE_NEIGHBOURS = 4
+
+
+def moment_spread(placement):
+    """Largest difference of one second moment between two units."""
+    moments = [placement.moments(unit) for unit in placement.units]
+    return max(max(values) - min(values) for values in zip(*moments))
+
+
+# CENTROID
+
+@pytest.mark.parametrize("units, rows, columns", [
+    ({"A": 2, "B": 2}, 2, 2),
+    ({"A": 4, "B": 4, "C": 4, "D": 4}, 4, 4),
+    ({"A": 2, "B": 6, "C": 8}, 4, 4),
+    (SOURCES, 6, 8),
+    ({"A": 9}, 3, 3),
+    ({"A": 4, "B": 5}, 3, 3),
+    ({"A": 3, "B": 4}, 3, 3),
+    ({"A": 2, "B": 2}, 3, 5),
+])
+@pytest.mark.parametrize("ring", [True, False])
+def test_every_unit_is_centred_on_the_core(units, rows, columns, ring):
+    placement = array.place(units, rows, columns, dummy_ring=ring)
+    assert placement.units == tuple(units)
+    for unit, count in units.items():
+        assert placement.centroid(unit) == (0, 0)
+        assert len(placement.positions(unit)) == count
+
+
+def test_source_array_fills_the_core_and_rings_it_with_dummies():
+    placement = array.place(SOURCES, 6, 8)
+    assert (placement.grid_rows, placement.grid_columns) == (8, 10)
+    assert len(placement.segments) == 48
+    assert len(placement.dummies) == 32
+    for row, column in placement.dummies:
+        assert row in (0, 7) or column in (0, 9)
+    assert placement.dummies == tuple(sorted(placement.dummies))
+
+
+def test_odd_unit_takes_the_centre():
+    placement = array.place({"A": 4, "B": 5}, 3, 3)
+    assert placement.at(2, 2) == "B"
+    assert placement.dummies == tuple(sorted(placement.dummies))
+    assert len(placement.dummies) == 16
+    assert array.place({"A": 9}, 3, 3).positions("A") == [(row, column) for row in range(1, 4)
+                                                          for column in range(1, 4)]
+
+
+def test_inner_dummies_and_no_ring():
+    placement = array.place({"A": 2, "B": 2}, 3, 5, dummy_ring=False)
+    assert (placement.grid_rows, placement.grid_columns) == (3, 5)
+    assert placement.at(1, 2) is None
+    assert len(placement.dummies) == 11
+    assert {(row, column) for _, row, column in placement.segments} | set(placement.dummies) == {
+        (row, column) for row in range(3) for column in range(5)}
+
+
+# REFUSALS
+
+@pytest.mark.parametrize("units, rows, columns, message", [
+    ({"A": 1, "B": 1, "C": 1}, 2, 2,
+     "unit A has 1 segment, unit B has 1 segment, unit C has 1 segment and the core leaves "
+     "1 position to dummies: a 2 by 2 core has no centre position"),
+    ({"A": 3, "B": 5}, 3, 3,
+     "unit A has 3 segments, unit B has 5 segments and the core leaves 1 position to dummies: "
+     "a 3 by 3 core has one centre position, so at most one group can have an odd count"),
+    ({"A": 3, "B": 3}, 2, 4,
+     "unit A has 3 segments and unit B has 3 segments: a 2 by 4 core has no centre position, "
+     "so no group can have an odd count"),
+    ({"A": 6, "B": 4}, 3, 3, "10 segments do not fit in a 3 by 3 core of 9 positions"),
+    ({"A": 0}, 2, 2, "unit A must have a whole number of at least 1 segment, got 0"),
+    ({"A": -2}, 2, 2, "unit A must have a whole number of at least 1 segment, got -2"),
+    ({"A": True}, 2, 2, "unit A must have a whole number of at least 1 segment, got True"),
+    ({"A": 2.0}, 2, 2, "unit A must have a whole number of at least 1 segment, got 2.0"),
+    ({7: 2}, 2, 2, "unit names must be non-empty strings, got 7"),
+    ({"": 2}, 2, 2, "unit names must be non-empty strings, got ''"),
+    ({}, 2, 2, "units must be a non-empty dict"),
+    ({"A": 2}, 0, 2, "rows must be a whole number of at least 1, got 0"),
+    ({"A": 2}, 2, True, "columns must be a whole number of at least 1, got True"),
+])
+def test_impossible_request_is_refused(units, rows, columns, message):
+    with pytest.raises(LayoutError, match=message):
+        array.place(units, rows, columns)
+
+
+def test_bad_ring_flag_and_position_are_refused():
+    with pytest.raises(LayoutError, match="dummy_ring must be True or False, got 1"):
+        array.place({"A": 2}, 1, 2, dummy_ring=1)
+    placement = array.place({"A": 2, "B": 2}, 2, 2)
+    with pytest.raises(LayoutError, match=r"position \(4, 0\) is outside the 4 by 4 grid"):
+        placement.at(4, 0)
+    with pytest.raises(LayoutError, match="no unit 'C' in the placement"):
+        placement.positions("C")
+
+
+# DATA
+
+def test_placement_is_repeatable_and_consistent():
+    placement = array.place(SOURCES, 6, 8)
+    assert array.place(SOURCES, 6, 8) == placement
+    for name, row, column in placement.segments:
+        assert placement.at(row, column) == name
+        assert (row, column) in placement.positions(name)
+    for row, column in placement.dummies:
+        assert placement.at(row, column) is None
+    counted = sum(len(placement.positions(unit)) for unit in placement.units)
+    assert counted == len(placement.segments)
+
+
+def test_moments_are_exact_fractions_about_the_core_centre():
+    placement = array.place({"A": 9}, 3, 3)
+    assert placement.moments("A") == placement.core_moments() == (Fraction(2, 3), Fraction(2, 3), 0)
+    assert all(isinstance(value, Fraction) for value in placement.moments("A"))
+
+
+# DISPERSION
+
+def test_search_disperses_the_source_array():
+    start = array.place(SOURCES, 6, 8, passes=0)
+    started = time.perf_counter()
+    placement = array.place(SOURCES, 6, 8)
+    elapsed = time.perf_counter() - started
+    print()
+    print(placement.text(LABELS))
+    print(f"cost {float(array.cost(start)):.2f} at the start, {float(array.cost(placement)):.2f} "
+          f"after the search, place() took {elapsed * 1000:.1f} ms")
+    assert elapsed < 1
+    assert array.cost(placement) < array.cost(start)
+    assert moment_spread(placement) < moment_spread(start)
+    for unit in placement.units:
+        limit = REFERENCE_NEIGHBOURS if unit == "reference" else UNIT_NEIGHBOURS
+        assert placement.neighbours(unit) <= limit, unit
+
+
+@pytest.mark.parametrize("units, rows, columns", [
+    ({"A": 4, "B": 4, "C": 4, "D": 4}, 4, 4),
+    ({"A": 2, "B": 6, "C": 8}, 4, 4),
+    ({"A": 4, "B": 5}, 3, 3),
+    (SOURCES, 6, 8),
+])
+def test_more_passes_never_raise_the_cost(units, rows, columns):
+    costs = [array.cost(array.place(units, rows, columns, passes=passes)) for passes in range(5)]
+    assert costs == sorted(costs, reverse=True)
+
+
+def test_text_shows_rows_top_first():
+    placement = array.place({"A": 4, "B": 5}, 3, 3, dummy_ring=False)
+    lines = placement.text().splitlines()
+    assert len(lines) == 3
+    assert lines[-1].split() == [placement.at(0, column) or "." for column in range(3)]
