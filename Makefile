@@ -2,8 +2,8 @@ PYTHON ?= python3
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-CELLS := csdac9_seg csdac9_slice csdac9_bias
-GDS := $(CELLS:%=build/gds/%.gds)
+CELLS := csdac9_seg csdac9_slice csdac9_bias csdac9_array
+GDS := $(CELLS:%=build/gds/%.gds) build/gds/csdac9.gds
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
 

@@ -10,17 +10,27 @@ SHORTEST_WINDOW = 1e-6
 # The last tenth of each window must hold still, so that its end is the final value.
 SETTLED_SPAN = 0.1
 SETTLED_BAND = 0.05
+# A window ends where the next edge's input leaves its level by this part of the swing, since on
+# the extracted netlist the next edge moves the output before its input crosses half way.
+EDGE_START = 0.01
 
 
 def edges(times, drive):
-    """Times where the code input crosses half its swing, with the direction."""
-    middle = (min(drive) + max(drive)) / 2
+    """Each crossing of half the code input's swing, as (crossing time, time the input left its level)."""
+    low, high = min(drive), max(drive)
+    middle = (low + high) / 2
+    still = EDGE_START * (high - low)
     found = []
     for index in range(1, len(times)):
         before, after = drive[index - 1] - middle, drive[index] - middle
         if before < 0 <= after or before >= 0 > after:
             fraction = before / (before - after)
-            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+            crossing = times[index - 1] + fraction * (times[index] - times[index - 1])
+            left = low if after >= 0 else high
+            start = index - 1
+            while start > 0 and abs(drive[start] - left) > still:
+                start -= 1
+            found.append((crossing, times[start]))
     return found
 
 
@@ -43,7 +53,8 @@ def settle_time(rows):
     if len(found) < 2:
         raise BenchError(f"the code input has {len(found)} edges, not a rise and a fall")
     worst = 0.0
-    for start, end in zip(found, found[1:] + [times[-1]]):
+    ends = [left for _, left in found[1:]] + [times[-1]]
+    for (start, _), end in zip(found, ends):
         if end - start < SHORTEST_WINDOW:
             raise BenchError(f"the edge at {start * 1e9:.0f} ns leaves too little time to settle")
         for column in (1, 2):

@@ -307,7 +307,6 @@ class Array:
     devices: list
     wiring: object
     pitch: tuple
-    core: object
     frame: dict
 
 
@@ -519,7 +518,7 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
         devices.append((unit, row, column, cells[unit].devices[0]))
     frame_out = {"core": core, "n_ring": n_outer, "p_ring": p_outer, "bus": bus, "tracks": tracks,
                  "pitch": (pitch_x, pitch_y), "diff": diff, "gate_x": gate_x, "lane_x": lane_x}
-    return Array(canvas.top, placement, canvas.pins, devices, canvas.wiring, (pitch_x, pitch_y), core, frame_out)
+    return Array(canvas.top, placement, canvas.pins, devices, canvas.wiring, (pitch_x, pitch_y), frame_out)
 
 
 def via_array(canvas, net, box, margins=None):

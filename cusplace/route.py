@@ -323,7 +323,7 @@ class GridPin:
     net: str
     layer: str
     box: db.Box
-    access: list = field(default_factory=list)
+    access: dict = field(default_factory=dict)
 
 
 class GridRouter:
@@ -510,7 +510,7 @@ class GridRouter:
                     nodes[(layer, ix, iy)] = (pin.layer, bridge)
         return nodes
 
-    def route(self, net, order=None):
+    def route(self, net):
         """Connect every pin of net, nearest first, growing one tree. A net that cannot be routed raises."""
         pins = [pin for pin in self.pins if pin.net == net]
         if len(pins) < 2:

@@ -3,7 +3,7 @@ Design review of csdac9
 
 The plan of csdac9 had two reviews. The first (findings R1 to R6) was made before any code, and the plan was fixed for it. The second (cases S1 and S2) came from a reading of the fixed plan and found two faults in the cascode bias. The table gives each failing case, what we did about it, and the test or run that covers it. Where the covering part belongs to a later stage, the row says so.
 
-The figures quoted here come from ``signoff run signoff/csdac9.toml`` on the schematic (items ROW/schematic, since csdac9 has no layout yet) and from ``python3 -m pytest -s tests/test_bias.py tests/test_sizing.py``.
+The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the schematic before the layout existed (commit 0a8ea59) and on the extracted csdac9 since (doc/layout.md gives both), and from ``python3 -m pytest -s tests/test_bias.py tests/test_sizing.py``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml`` on the sch
      - The unit sigma budget left out the reference M1R, which every sample redraws and which moves all units together.
      - high
      - M1R is four unit copies (sixteen segments) and IREF is 40 uA. blocks/csdac9/sizing.py budgets gm/ID x sqrt(sigma(VT,M1)^2 + sigma(VT,M1R)^2) and predicts 0.607 % at tt.
-     - tests/test_sizing.py, test_unit_sigma_against_monte_carlo (40 fixed-seed draws of one unit with its reference at tt, within 20 %, gave 0.558 %). Rows unit_sigma_1 to unit_sigma_8 on the schematic at three corners with 40 samples each (worst 0.90 % at ff_cold). The same rows after extraction wait for the unit array.
+     - tests/test_sizing.py, test_unit_sigma_against_monte_carlo (40 fixed-seed draws of one unit with its reference at tt, within 20 %, gave 0.558 %). Rows unit_sigma_1 to unit_sigma_8 at three corners with 40 samples each, worst 0.90 % at ff_cold on the schematic and 0.87 % at ff_cold after extraction.
    * - R2
      - Matching was sized from the gm/ID at tt, but gm/ID is highest at ff_cold.
      - high
@@ -48,9 +48,9 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml`` on the sch
      - The plan's bias stacked M5 on a replica of M1 with gate VBP, fed by a 10 uA NMOS mirror. Two equal current sources in series leave VBC to their output resistances, so 1 % of mismatch moves it by hundreds of millivolts. The compliance row has no mismatch samples, so such chips would pass every row.
      - high
      - The replica's gate is tied to VBC so that it works in triode (M6, sized for 0.265 V at 10 uA at ss_hot), and M5 has M2's current density. sizing.py shows the plan's version moving 36 mV to 88 mV per 1 % of current error.
-     - Own row compliance_mismatch, stretch until the layout exists, on the schematic over 40 samples at each corner (worst 0.22 % at ss_hot). tests/test_bias.py as for R3.
+     - Own row compliance_mismatch over 40 samples at each corner, stretch until the extraction issue makes it binding (worst 0.22 % at ss_hot on the schematic and after extraction). tests/test_bias.py as for R3.
    * - S2
      - If the NMOS mirror that pulls VBC down is fed by a cascoded copy, the bias has a zero-current state when IREF arrives after VDD.
      - high
      - The NMOS mirror is fed by M7, a copy of one unit's M1 with no cascode, so a low VBP starts it whatever VBC is.
-     - benches/startup.sp with own row startup, stretch until the layout exists: IREF applied 2 us after VDD, 341 ns to 437 ns over the three corners on the schematic against 1000 ns.
+     - benches/startup.sp with own row startup, stretch until the extraction issue makes it binding: IREF applied 2 us after VDD, 341 ns to 437 ns over the three corners on the schematic and 347 ns to 423 ns after extraction, against 1000 ns.

@@ -56,9 +56,9 @@ let vsd_unit1 = v(vdd) - v(xdut.cascode_source1)
 let vsd_unit8 = v(vdd) - v(xdut.cascode_source8)
 let vsd_reference = v(vdd) - v(xdut.cascode_source_reference)
 let vsg_source = v(vdd) - v(iref)
-let vdsat_source = @m.xdut.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let gm_source = @m.xdut.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let id_source = @m.xdut.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let vdsat_source = @m.xdut.xarray.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let gm_source = @m.xdut.xarray.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let id_source = @m.xdut.xarray.xu1_1.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let output_current = i(voutp)
 print vsd_unit1 vsd_unit8 vsd_reference vsg_source vdsat_source gm_source id_source output_current
 .endc

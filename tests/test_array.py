@@ -1,6 +1,7 @@
 import time
 from fractions import Fraction
 
+import klayout.db as db
 import pytest
 
 from cusplace import array
@@ -160,3 +161,85 @@ def test_text_shows_rows_top_first():
     lines = placement.text().splitlines()
     assert len(lines) == 3
     assert lines[-1].split() == [placement.at(0, column) or "." for column in range(3)]
+
+
+# DRAWING
+
+SEGMENT = {"model": "pfet_g5v0d10v5", "w": 4.0, "l": 1.0, "fingers": 2}
+
+
+def drawn(units, rows, columns, size=SEGMENT, dummy_ring=True):
+    from cusplace.route import Canvas
+
+    placement = array.place(units, rows, columns, dummy_ring=dummy_ring)
+    canvas = Canvas("sample")
+    drains = {unit: f"DRAIN_{unit}" for unit in units}
+    return placement, canvas, array.draw(canvas, placement, size, drains, "GATE", "VDD", "VSS", "sample")
+
+
+def gate_boxes(layout, cell):
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(66, 20)))
+    diff = db.Region(cell.begin_shapes_rec(layout.layer(65, 20)))
+    return sorted(polygon.bbox() for polygon in (poly & diff).merged().each())
+
+
+@pytest.mark.parametrize("units, rows, columns", [
+    ({"A": 2, "B": 2}, 2, 2),
+    ({"A": 4, "B": 4, "C": 4, "D": 4}, 4, 4),
+])
+def test_drawn_gates_stand_where_the_placement_says(tmp_path, units, rows, columns):
+    placement, canvas, result = drawn(units, rows, columns)
+    path = tmp_path / "sample.gds"
+    canvas.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    gates = gate_boxes(layout, layout.top_cell())
+    one = gate_boxes(layout, layout.cell("sample_dummy"))
+    pitch_x, pitch_y = result.pitch
+    expected = sorted(box.moved(db.Vector(column * pitch_x, row * pitch_y)) for box in one
+                      for row in range(placement.grid_rows) for column in range(placement.grid_columns))
+    assert gates == expected
+
+    # Each device cell stands at the grid place that the data gives to its unit
+    names = {f"sample_{unit}": unit for unit in units} | {"sample_dummy": None}
+    seen = 0
+    for instance in layout.top_cell().each_inst():
+        name = instance.cell.name
+        if name not in names:
+            continue
+        column, left = divmod(instance.trans.disp.x, pitch_x)
+        row, low = divmod(instance.trans.disp.y, pitch_y)
+        assert (left, low) == (0, 0)
+        assert placement.at(row, column) == names[name]
+        seen += 1
+    assert seen == placement.grid_rows * placement.grid_columns
+
+
+def test_drawn_wiring_is_clean_and_the_units_matched():
+    placement, _, result = drawn({"A": 4, "B": 4, "C": 4, "D": 4}, 4, 4)
+    assert result.wiring.check() == []
+    matched = result.wiring.matched([f"DRAIN_{unit}" for unit in placement.units])
+    assert matched["equal"], [report.line() for report in matched["reports"].values()]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nfet", "only pfet arrays"),
+    ("no ring", "needs the dummy ring"),
+    ("inner dummy", "dummies inside the core"),
+    ("one column", "two active columns"),
+    ("odd fingers", "even number of fingers"),
+])
+def test_drawing_refuses_what_it_cannot_draw(case, message):
+    units, rows, columns, size, ring = {"A": 2, "B": 2}, 2, 2, SEGMENT, True
+    if case == "nfet":
+        size = SEGMENT | {"model": "nfet_g5v0d10v5"}
+    elif case == "no ring":
+        ring = False
+    elif case == "inner dummy":
+        units, rows, columns = {"A": 4, "B": 4}, 3, 3
+    elif case == "one column":
+        units, rows, columns = {"A": 2}, 2, 1
+    elif case == "odd fingers":
+        size = SEGMENT | {"w": 6.0, "fingers": 3}
+    with pytest.raises(LayoutError, match=message):
+        drawn(units, rows, columns, size, ring)

@@ -207,6 +207,27 @@ def test_settle_worst_edge_in_both_orders(rise_tau, fall_tau):
     assert settle_post.settle_time(settle_rows(rise_tau, fall_tau)) == pytest.approx(20e-9 * math.log(16), abs=2e-9)
 
 
+def test_settle_ignores_the_next_edge_before_its_input_crosses():
+    # 1 ns input edges, and the falling one pulls the output by 20 mV before it crosses half way,
+    # as the extracted netlist does.
+    rows, full, tau = [], 0.8, 11e-9
+    rise, fall = 2.0005e-6, 5.0005e-6
+    kicked = full * (1 - math.exp(-(fall - rise) / tau)) - 0.02
+    for step in range(80001):
+        time = step * 1e-10
+        drive = 3.3 * (min(max((time - 2e-6) / 1e-9, 0.0), 1.0) - min(max((time - 5e-6) / 1e-9, 0.0), 1.0))
+        if time < rise:
+            outp = 0.0
+        elif time < 5e-6:
+            outp = full * (1 - math.exp(-(time - rise) / tau))
+        elif time < fall:
+            outp = kicked + 0.02 * (fall - time) / (fall - 5e-6)
+        else:
+            outp = kicked * math.exp(-(time - fall) / tau)
+        rows.append([time, outp, full - outp, drive])
+    assert settle_post.settle_time(rows) == pytest.approx(tau * math.log(16), abs=1e-9)
+
+
 def test_settle_unsettled_output_fails():
     with pytest.raises(BenchError, match="not settled"):
         settle_post.settle_time(settle_rows(11e-9, 2e-6))

@@ -3,7 +3,7 @@ import pytest
 
 from blocks.csdac9 import layout
 from blocks.csdac9.schematic import PORTS
-from cusplace import guardring
+from cusplace import guardring, route
 from cusplace.tech import load
 
 TECH = load("sky130")
@@ -27,8 +27,16 @@ def labels(canvas):
     return found
 
 
-def ring_cells(canvas):
-    return [cell for cell in canvas.layout.each_cell() if "_ring" in cell.name]
+def placed_rings(canvas):
+    """Each placed ring cell with the transformation from its own coordinates to the top cell's."""
+    found = []
+    iterator = canvas.top.begin_instances_rec()
+    while not iterator.at_end():
+        cell = iterator.inst_cell()
+        if "_ring" in cell.name:
+            found.append((cell, iterator.trans() * iterator.inst_trans()))
+        iterator.next()
+    return found
 
 
 def diffusion_boxes(canvas):
@@ -44,22 +52,23 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(cells, name):
 @pytest.mark.parametrize("name", list(layout.CELLS))
 def test_every_ring_is_closed(cells, name):
     canvas = cells[name]
-    rings = ring_cells(canvas)
+    rings = placed_rings(canvas)
     assert rings
-    for ring in rings:
+    for ring, trans in rings:
         guarded = db.Box()
         for box in diffusion_boxes(canvas):
-            if box.inside(ring.bbox()):
+            if box.inside(trans * ring.bbox()):
                 guarded += box
-        assert not guarded.empty(), f"{ring.name} guards no device"
-        report = guardring.check_ring(canvas.layout, ring, guarded.to_dtype(canvas.layout.dbu))
-        assert report.closed, f"{ring.name}: {report.reason}"
+        assert not guarded.empty(), f"{ring.name} at {trans} guards no device"
+        local = trans.inverted() * guarded
+        report = guardring.check_ring(canvas.layout, ring, local.to_dtype(canvas.layout.dbu))
+        assert report.closed, f"{ring.name} at {trans}: {report.reason}"
 
 
 @pytest.mark.parametrize("name", list(layout.CELLS))
 def test_every_device_lies_inside_a_ring(cells, name):
     canvas = cells[name]
-    inside = [ring.bbox() for ring in ring_cells(canvas)]
+    inside = [trans * ring.bbox() for ring, trans in placed_rings(canvas)]
     for box in diffusion_boxes(canvas):
         if any(box.inside(ring) for ring in inside):
             continue
@@ -67,13 +76,14 @@ def test_every_device_lies_inside_a_ring(cells, name):
 
 
 def test_lanes_of_the_two_rows_keep_apart():
-    lane = layout.Lane("A", 0, 0, "met1", db.Box(0, 0, 1, 1))
-    near = layout.Lane("B", layout.LANE_PITCH - 5, 0, "met1", db.Box(0, 0, 1, 1))
-    far = layout.Lane("B", layout.LANE_PITCH, 0, "met1", db.Box(0, 0, 1, 1))
-    assert layout.lanes_clash([lane], [near])
-    assert layout.lanes_clash([near], [lane])
-    assert not layout.lanes_clash([lane], [far])
-    assert not layout.lanes_clash([far], [lane])
+    pitch = TECH.lane_pitch()
+    lane = route.Lane("A", 0, 0, "met1", db.Box(0, 0, 1, 1))
+    near = route.Lane("B", pitch - 5, 0, "met1", db.Box(0, 0, 1, 1))
+    far = route.Lane("B", pitch, 0, "met1", db.Box(0, 0, 1, 1))
+    assert route.lanes_clash([lane], [near], pitch)
+    assert route.lanes_clash([near], [lane], pitch)
+    assert not route.lanes_clash([lane], [far], pitch)
+    assert not route.lanes_clash([far], [lane], pitch)
 
 
 def test_missing_sizing_fails(tmp_path, monkeypatch):

@@ -1,5 +1,6 @@
 import json
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as db
@@ -168,15 +169,56 @@ CELLS = {"csdac9_seg": seg_cell, "csdac9_slice": slice_cell, "csdac9_bias": bias
          "csdac9_array": array_cell, "csdac9": top_cell}
 
 
+def array_figures(canvas):
+    """Gate area of the array's segments over the active core, the core with its dummy ring, and the cell."""
+    result = canvas.array
+    pitch_x, pitch_y = result.pitch
+    diff = result.frame["diff"]
+    placement = result.placement
+    gate = sum(device.w * device.l for *_, device in result.devices)
+
+    def grid_area(rows, columns):
+        return ((columns - 1) * pitch_x + diff.width()) * ((rows - 1) * pitch_y + diff.height()) * 1e-6
+
+    active = grid_area(placement.rows, placement.columns)
+    ringed = grid_area(placement.grid_rows, placement.grid_columns)
+    cell = canvas.top.dbbox().area()
+    return {"gate_um2": gate, "active_um2": active, "ringed_um2": ringed, "cell_um2": cell}
+
+
+def routes(canvas):
+    """Length and vias of every net the router joined, and the spread of the matched unit drains."""
+    lines = [report.line() for report in (canvas.router.wiring.report(net) for net in canvas.router.routed)]
+    return lines
+
+
 def main(argv=None):
     names = (argv if argv is not None else sys.argv[1:]) or list(CELLS)
     if not SIZING.exists():
         raise SystemExit(f"missing {SIZING}: run python3 -m blocks.csdac9.sizing first")
     sizing = json.loads(SIZING.read_text())
     for name in names:
+        start = time.perf_counter()
         canvas = CELLS[name](sizing)
         canvas.write(OUTPUT / f"{name}.gds")
-        print(f"{name}: {canvas.top.dbbox().width():.2f} x {canvas.top.dbbox().height():.2f} um")
+        seconds = time.perf_counter() - start
+        box = canvas.top.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+        if name == "csdac9_array":
+            figures = array_figures(canvas)
+            gate = figures["gate_um2"]
+            print(f"csdac9_array: gate area {gate:.1f} um2, {100 * gate / figures['active_um2']:.1f} % of the "
+                  f"active segments ({figures['active_um2']:.0f} um2), {100 * gate / figures['ringed_um2']:.1f} % "
+                  f"with the dummy ring ({figures['ringed_um2']:.0f} um2), {100 * gate / figures['cell_um2']:.1f} % "
+                  f"of the cell")
+            matched = canvas.wiring.matched([f"CASCODE_SOURCE{unit}" for unit in range(1, sizing["design"]["units"] + 1)])
+            print(f"csdac9_array: unit drains {'equal' if matched['equal'] else 'unequal'}, "
+                  f"{matched['reports']['CASCODE_SOURCE1'].line()}")
+        if name == "csdac9":
+            report = OUTPUT / "csdac9_routes.txt"
+            report.write_text("\n".join(routes(canvas)) + "\n")
+            print(f"csdac9: {len(canvas.router.routed)} nets routed, lengths and vias in {report}")
+            print(f"csdac9: layout from the sizing in {seconds:.1f} s (a benchmark to compare between commits)")
 
 
 if __name__ == "__main__":

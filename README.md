@@ -1,6 +1,6 @@
 # cusplace
 
-cusplace is a Python library of matched-layout primitives for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5), drawn with klayout.db. It draws transistors, taps and guard rings by its own code, and each primitive returns a klayout.db cell with a record of its devices, nets and pins. The first block built with it is csdac9, a 9-level current-steering DAC with eight cascoded PMOS unit cells of 10 uA at 3.3 V.
+cusplace is a Python library of matched-layout primitives for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5), drawn with klayout.db. It draws transistors, taps, guard rings and common-centroid unit arrays by its own code and joins them with its own router, and each primitive returns a klayout.db cell with a record of its devices, nets and pins. The first block built with it is csdac9, a 9-level current-steering DAC with eight cascoded PMOS unit cells of 10 uA at 3.3 V.
 
 ## Build and test
 
@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 
 | Command | Does |
 |---|---|
-| `make` | sizes csdac9 from kit operating points and writes every netlist to build/spice/ and every layout to build/gds/ |
+| `make` | sizes csdac9 from kit operating points, writes every netlist to build/spice/ and every layout to build/gds/, and prints the areas, the array's gate-area efficiency and the time the layout took |
 | `make test` | builds as `make` does, then runs the tests with pytest |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built |
 

@@ -1,24 +1,64 @@
-# csdac9 cell layouts
+# csdac9 layout
 
-blocks/csdac9/layout.py draws the three cells of csdac9 that have a layout so far, from build/sizing.json and the cusplace primitives. `make` runs it and writes build/gds/. The top cell csdac9 waits for the unit array and the router.
+blocks/csdac9/layout.py draws csdac9 whole from build/sizing.json and the cusplace primitives. It states the parts, their places and the nets to join, and the library does the drawing and the routing. `make` runs it and writes build/gds/.
 
-## Cells
+## Floorplan
+
+The unit array sits on top, the eight slices stand below it in two rows of four, and the bias cell sits at the bottom. The ports are met2 pads on the left edge (D1 to D8, IREF, VSS and VDD) and on the right edge (OUTP and OUTN). The router joins everything on met2 and met3 in the gaps between the cells and over them.
 
 | Cell | Contents | Ports on metal |
 |---|---|---|
-| csdac9_seg | one M1 segment (two fingers) in an n-tap ring | DRAIN on met2, GATE and VDD on met1 |
+| csdac9_seg | one M1 segment (two fingers) in its own n-tap ring, signed off alone | DRAIN on met2, GATE and VDD on met1 |
+| csdac9_array | the 48 M1 segments of the units and the reference, 32 dummies, an n-tap ring and a p-tap ring | VDD, VBP and the nine drain nets on met2 |
 | csdac9_slice | M2, M3, M4 and the two driver pfets in an n-tap ring, the two driver nfets in a p-tap ring | VBC, CASCODE_SOURCE, D, OUTP, OUTN on met2, VDD and VSS on met1 |
 | csdac9_bias | four M2R, M6, M5 and M7 in an n-tap ring, M8 and M9 in a p-tap ring | VBP, VBC, CASCODE_SOURCE on met2, VDD and VSS on met1 |
+| csdac9 | the array, eight slices, the bias and the routing | VDD, VSS, IREF, D1 to D8, OUTP, OUTN on met2 |
 
-## How a cell is drawn
+## The unit array
 
-- Each transistor is one cusplace.device.mos primitive. Its sources meet on a met1 rail below the diffusion, its gates on a met1 rail above it, and its drains on a met2 bar across the middle.
-- The PMOS devices stand in one row inside an n-tap guard ring, whose n-well and HVI cover the whole row. The NMOS devices stand in a second row inside a p-tap ring.
-- A source on the supply runs straight down on met1 to its ring.
-- Every other terminal is carried sideways on its own layer into a lane beside its device, lifted by a via stack to met3, and taken down (PMOS row) or up (NMOS row) to the channel between the two rings. The channel holds one met2 track for each net, and each port is labelled on its track.
-- Lanes are 0.67 um apart. The lanes of the two rows never share an x position, so a PMOS lane and an NMOS lane cannot meet in the channel.
+cusplace/array.py places the segments and draws them. The placement pairs every position with its mirror through the centre, so each unit's centroid is the array's centre exactly, and a swap search then spreads each unit's segments so that their second moments come close to the whole array's. The pattern, with the dummy ring as dots and the reference as R, is
+
+```
+. . . . . . . . . .
+. 7 R R 6 5 1 8 R .
+. 1 2 3 4 R 2 3 4 .
+. 5 R 8 R 7 R 6 R .
+. R 6 R 7 R 8 R 5 .
+. 4 3 2 R 4 3 2 1 .
+. R 8 1 5 6 R R 7 .
+. . . . . . . . . .
+```
+
+- Every segment is the bare two-finger device. The dummies are the same device with gate, drain and source tied to VDD inside the device.
+- An n-tap column stands in every gap between columns, so that no device is farther than the latch-up distance from a tap. The n-tap ring and a p-tap ring close the array. The p-tap ring keeps 0.43 um from the n-well, since a thick-oxide n-well must be 0.76 um from a p-tap.
+- Over each gap the facing source columns and the tap become one met1 band on VDD. Met2 straps 2.4 um wide run over the seven gaps between active columns, with a via1 array onto every band and onto the n-tap ring, up to a met2 VDD bus above the rings. The whole 120 uA of the array comes down these straps.
+- Each active row has one met1 gate line, which leaves at both ends on met3 lanes beside the dummy columns.
+- Each of the nine drain nets has a met3 lane over every active column, the same length for every net, and a met2 track below the rings, the same length for every net. Each segment's drain bar is widened over the whole lane bundle and meets its own lane with one via2. So every unit sees the same wiring, and the reference has four times the segments.
+
+## The router
+
+cusplace/route.py routes the top cell net by net on a grid taken from the rules: met2 tracks run horizontally at 0.51 um, met1 and met3 lanes vertically at 0.67 um, and every node is a via pad wide, so that pads on neighbouring nodes keep the spacing rule.
+
+- Every shape of the placed cells on met1, met2, met3 and the two via layers is an obstacle, but the ports of the net being routed and the shapes that touch them.
+- A node within spacing of a shape is closed to every other net. A port is reached from the nodes whose pad overlaps it by the minimum width, or else through a short bridge on the port's layer.
+- Each net grows one tree, nearest port first, by a shortest-path search with a cost on every via. A net that finds no path is an error that stops `make`.
+- Gaps under the spacing rule between two pieces of one net are filled.
+- Before anything is drawn, the router's own check looks for shorts, spacing errors and opens among the nets it routed, and stops on any. It writes each net's length and via count to build/gds/csdac9_routes.txt.
+
+The eight unit drains are equal inside the array. Between the array and the slices they are not, since the slices stand at different distances: from 29.6 um to 74.9 um with two vias each. The longest adds about 15 ohms in series with M1's drain, which lowers its VSD by 0.15 mV and, through its output conductance of 1.5 uS, its current by 0.2 nA, or 0.002 % of a unit.
 
 ## Results
+
+From `make` on this commit:
+
+| Figure | Value |
+|---|---|
+| gate area of the 48 segments | 7005.6 um^2 |
+| array, active segments alone | 8562 um^2, gate-area efficiency 81.8 % |
+| array with the dummy ring | 14334 um^2, gate-area efficiency 48.9 % |
+| csdac9_array cell with its rings, straps and channel | 16397 um^2, 42.7 % |
+| csdac9 | 152.94 um x 229.51 um, 35101 um^2 |
+| time to build every layout from the sizing (benchmark, not a limit) | 7.2 s on an 8-core machine |
 
 From `signoff run signoff/csdac9.toml` on the build of `make`:
 
@@ -27,10 +67,32 @@ From `signoff run signoff/csdac9.toml` on the build of `make`:
 | csdac9_seg | 227.43 | 39.6 | clean | 1 device, 3 ports | pass |
 | csdac9_slice | 663.18 | 86.2 | clean | 7 devices, 7 ports | pass |
 | csdac9_bias | 3435.2 | 393.4 | clean | 9 devices, 5 ports | pass |
+| csdac9_array | 16397 | 3209 | clean | 48 devices, 11 ports | pass |
+| csdac9 | 35101 | 4514 | clean | 113 devices, 13 ports | pass |
 
-DRC is the kit's KLayout deck and Magic's full rules. LVS compares sizes, so the drawn W, L and fingers are the sizing's.
+DRC is the kit's KLayout deck and Magic's full rules. LVS compares sizes and pins, with the dummies dropped as shorted devices. Extraction is capacitance only so far.
 
-## Limits of this first version
+## The rows after extraction
 
-- One track per net keeps the channel free of crossings but makes it taller than it needs to be.
-- csdac9_seg carries its own ring, so it is signed off alone. The unit array will place the same device inside one ring around the whole array.
+Every row of the specification now measures the extracted csdac9. The table gives each row at its worst corner, after extraction from `signoff run signoff/csdac9.toml` on this commit, and on the schematic from the same command on commit 0a8ea59, before the layout existed.
+
+| Row | After extraction | On the schematic | Limit |
+|---|---|---|---|
+| full_scale | 79.43 to 80.75 uA over 120 samples | 79.26 to 80.87 uA | 76 to 84 uA |
+| inl | 0.029 LSB (ff_cold) | 0.026 LSB (ff_cold) | 0.5 LSB |
+| dnl | 0.025 LSB (ff_cold) | 0.020 LSB (ff_cold) | 0.5 LSB |
+| unit_sigma_1 to 8, all worst at ff_cold | 0.0064, 0.0076, 0.0057, 0.0077, 0.0060, 0.0087, 0.0057, 0.0086 | 0.0079, 0.0070, 0.0070, 0.0056, 0.0077, 0.0081, 0.0090, 0.0053 | 0.01 |
+| compliance | 0.199 % (ss_hot) | 0.198 % (ss_hot) | 1 % |
+| settling | 34.4 ns (ss_hot) | 30.5 ns (ss_hot) | 200 ns |
+| startup (own, stretch) | 422.5 ns (ss_hot) | 436.6 ns (ff_cold) | 1000 ns |
+| compliance_mismatch (own, stretch) | 0.223 % (ss_hot) | 0.224 % (ss_hot) | 1 % |
+
+- Magic extracts each finger as its own device, so every sample draws other threshold shifts than on the schematic, and the eight unit estimates change places. They average 0.71 % after extraction against 0.72 % before.
+- After extraction the settle bench failed at first with "the output has not settled". The falling code edge moves OUTP by about 8 mV at tt before its input crosses half way, and the post script took the settled value at that crossing. It now takes it where the next edge's input leaves its level by 1 % of the swing (tests/test_benches.py, test_settle_ignores_the_next_edge_before_its_input_crosses). The limit and the 0.5 LSB band are unchanged.
+- The extraction is capacitance only. Wire resistance, which matters most in the array's VDD straps, comes with the extraction issue.
+
+## Limits of this version
+
+- One track per net keeps the slice's channel free of crossings but makes it taller than it needs to be.
+- csdac9_seg carries its own ring so that it is signed off alone. The array draws the same device without it.
+- The array draws pfet segments only, needs an even number of fingers, and refuses dummies inside the core.
