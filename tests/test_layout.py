@@ -90,3 +90,19 @@ def test_missing_sizing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(layout, "SIZING", tmp_path / "none.json")
     with pytest.raises(SystemExit, match="missing"):
         layout.main([])
+
+
+def test_array_figures_against_the_drawn_cell(cells, design, figure):
+    canvas = cells["csdac9_array"]
+    figures = layout.array_figures(canvas)
+    segment = design["record"]["devices"]["source_segment"]
+    plan = design["record"]["design"]
+    segments = plan["segments_per_unit"] * (plan["units"] + plan["reference_copies"])
+    assert figures["gate_um2"] == pytest.approx(segments * segment["w"] * segment["l"], rel=1e-9)
+    diffusion = db.Region(canvas.top.begin_shapes_rec(canvas.layout.find_layer(*TECH.layer("diff"))))
+    assert figures["ringed_um2"] == pytest.approx(diffusion.bbox().area() * 1e-6, rel=1e-9)
+    gates = db.Region(canvas.top.begin_shapes_rec(canvas.layout.find_layer(*TECH.layer("poly")))) & diffusion
+    devices = canvas.array.placement.grid_rows * canvas.array.placement.grid_columns
+    assert gates.area() * 1e-6 == pytest.approx(figures["gate_um2"] * devices / segments, rel=1e-6)
+    figure(f"csdac9_array: gate area {figures['gate_um2']:.1f} um2 of {segments:.0f} segments, "
+           f"{100 * figures['gate_um2'] / figures['ringed_um2']:.1f} % of the array with its dummy ring")
