@@ -49,7 +49,7 @@ The eight unit drains are equal inside the array. Between the array and the slic
 
 ## Results
 
-From `make` on this commit:
+From `make`, as .ci/run runs it on a clean clone of commit a8e3d65, whose layout code this commit keeps:
 
 | Figure | Value |
 |---|---|
@@ -58,7 +58,7 @@ From `make` on this commit:
 | array with the dummy ring | 14334 um^2, gate-area efficiency 48.9 % |
 | csdac9_array cell with its rings, straps and channel | 16397 um^2, 42.7 % |
 | csdac9 | 152.94 um x 229.51 um, 35101 um^2 |
-| time to build every layout from the sizing (benchmark, not a limit) | 7.2 s on an 8-core machine |
+| time to build csdac9 whole from the sizing (benchmark, not a limit) | 4.7 s on an 8-core machine |
 
 From `signoff run signoff/csdac9.toml` on the build of `make`:
 
