@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy as np
 
-from cusplace.primitive import LayoutError
+from cusplace.primitive import LayoutError, Pin
 from cusplace.tech import load
 
 METALS = ("met1", "met2", "met3")
@@ -240,8 +240,6 @@ class Canvas:
 
     def pin(self, net, layer, box, label=True):
         """A port of this cell on metal, labelled at its centre."""
-        from cusplace.primitive import Pin
-
         self.pins.append(Pin(net, layer, box.to_dtype(self.layout.dbu)))
         if label:
             self.label(layer, net, box.center())

@@ -152,9 +152,8 @@ def top_cell(sizing):
         for index in range(per_row):
             unit = row * per_row + index + 1
             ports.append(pad(f"D{unit}", left, row_y + slice_box.bottom + (index + 1) * slice_box.height() // (per_row + 1)))
-        ports.append(pad("OUTP", right, row_y + slice_box.center().y + pitch * 2))
-        ports.append(pad("OUTN", right, row_y + slice_box.center().y - pitch * 2))
-    ports = [port for index, port in enumerate(ports) if port[0] not in {p[0] for p in ports[:index]}]
+    ports.append(pad("OUTP", right, slice_rows[0] + slice_box.center().y + pitch * 2))
+    ports.append(pad("OUTN", right, slice_rows[0] + slice_box.center().y - pitch * 2))
     ports.append(pad("IREF", left, bias_y + bias_box.center().y))
     ports.append(pad("VSS", left, bias_y + bias_box.bottom))
     ports.append(pad("VDD", left, array_y + array_box.top - 2 * pitch))
