@@ -366,8 +366,6 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
         for column in range(placement.grid_columns):
             unit = placement.at(row, column)
             canvas.place(cells[unit] if unit is not None else dummy, *origin(row, column))
-    core = db.Box(0, 0, (placement.grid_columns - 1) * pitch_x + diff.width(),
-                  (placement.grid_rows - 1) * pitch_y + diff.height())
     first, last = 1, placement.grid_columns - 2
     active_rows = range(1, placement.grid_rows - 1)
     centre = diff.width() // 2
@@ -516,8 +514,7 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
     devices = []
     for unit, row, column in placement.segments:
         devices.append((unit, row, column, cells[unit].devices[0]))
-    frame_out = {"core": core, "n_ring": n_outer, "p_ring": p_outer, "bus": bus, "tracks": tracks,
-                 "pitch": (pitch_x, pitch_y), "diff": diff, "gate_x": gate_x, "lane_x": lane_x}
+    frame_out = {"diff": diff, "n_ring": n_outer, "p_ring": p_outer, "bus": bus, "tracks": tracks}
     return Array(canvas.top, placement, canvas.pins, devices, canvas.wiring, (pitch_x, pitch_y), frame_out)
 
 
