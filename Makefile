@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds) build/gds/csdac9.gds
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
 
-.PHONY: all install sizing schematic layout test signoff clean
+.PHONY: all install sizing schematic layout encoder test signoff clean
 
 all: $(SPICE) $(GDS)
 
@@ -33,8 +33,22 @@ layout: $(GDS)
 $(GDS) &: build/sizing.json blocks/csdac9/layout.py $(LIBRARY)
 	$(PYTHON) -m blocks.csdac9.layout
 
+# ENCODER
+ENCODER_CASES := ramp held random deltasigma
+ENCODER_TRACES := $(ENCODER_CASES:%=build/dem/%.trace)
+encoder: $(ENCODER_TRACES) build/.installed
+	for case in $(ENCODER_CASES); do \
+	  $(PYTHON) -m cusplace.dem.check build/dem/$$case.trace --codes tests/cases/encoder/$$case.codes \
+	    $$([ $$case = random ] && echo --ratio) || exit 1; \
+	done
+build/dem/encoder.vvp: rtl/dem_encoder.v tb/dem_encoder_tb.v
+	mkdir -p build/dem
+	iverilog -g2005 -Wall -o $@ $^
+build/dem/%.trace: build/dem/encoder.vvp tests/cases/encoder/%.codes
+	vvp -n $< +codes=tests/cases/encoder/$*.codes +trace=$@
+
 # TEST
-test: all
+test: all encoder
 	$(PYTHON) -m pytest -q -rxX
 
 # SIGNOFF

@@ -3,7 +3,7 @@ Design review of csdac9
 
 The plan of csdac9 had two reviews. The first (findings R1 to R6) was made before any code, and the plan was fixed for it. The second (cases S1 and S2) came from a reading of the fixed plan and found two faults in the cascode bias. The table gives each failing case, what we did about it, and the test or run that covers it. Where the covering part belongs to a later stage, the row says so.
 
-The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the schematic before the layout existed (commit 0a8ea59) and on the extracted csdac9 since (doc/layout.md gives both), and from ``python3 -m pytest -s tests/test_bias.py tests/test_sizing.py``.
+The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the schematic before the layout existed (commit 0a8ea59) and on the extracted csdac9 since (doc/layout.md gives both), from ``python3 -m pytest -s tests/test_bias.py tests/test_sizing.py``, and for the encoder from ``make encoder``.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
    * - R4
      - One flip-flop per switching block cannot tell a running sum of +1 from 0.
      - high
-     - Two flip-flops per block, as in the plan.
-     - Later stage, the encoder issue. Nothing of the encoder is built yet.
+     - rtl/dem_encoder.v keeps two flip-flops per block, whether the running sum of s is zero and its sign. The pseudorandom bit chooses the sign of s only at zero sum.
+     - ``make encoder`` checks the held codes (1, 3, 5 and 7 held for 64 cycles each) and the 200 000 random codes against equation (6) and the sign rule, with the +1 ratio judged on the random codes. tests/test_encoder.py, test_one_flipflop_fault_fails_on_held_odd_codes applies the planted one flip-flop patch to a copy of the RTL and the check fails on the held odd codes. test_yosys_reads_the_encoder_with_two_flipflops_a_block counts 37 flip-flops after synthesis.
    * - R5
      - The compliance bench printed a fraction against a row in percent.
      - high

@@ -9,10 +9,11 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | Command | Does |
 |---|---|
 | `make` | sizes csdac9 from kit operating points, writes every netlist to build/spice/ and every layout to build/gds/, and prints the areas, the array's gate-area efficiency and the time the layout took |
-| `make test` | builds as `make` does, then runs the tests with pytest |
+| `make encoder` | runs the DEM encoder's testbench under Icarus on every code sequence in tests/cases/encoder and checks each trace against equations (4), (6) and (13) |
+| `make test` | builds as `make` does, runs `make encoder`, then runs the tests with pytest |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built |
 
-The build needs ngspice, Magic, netgen and KLayout on PATH, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs the three commands above and prints signoff/pending.
+The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs the three commands above and prints signoff/pending.
 
 ## Sign-off
 
@@ -24,6 +25,8 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 |---|---|
 | cusplace/ | the library |
 | blocks/csdac9/ | sizing, schematic and layout generators of csdac9 |
+| rtl/ | the DEM encoder in Verilog |
+| tb/ | the encoder's Icarus testbench |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | pytest tests, with own inputs in tests/cases and planted faults in tests/faults |
