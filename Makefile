@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds) build/gds/csdac9.gds
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
 
-.PHONY: all install sizing schematic layout encoder test signoff clean
+.PHONY: all install sizing schematic layout check-layout encoder test signoff clean
 
 all: $(SPICE) $(GDS)
 
@@ -33,6 +33,10 @@ layout: $(GDS)
 $(GDS) &: build/sizing.json blocks/csdac9/layout.py $(LIBRARY)
 	$(PYTHON) -m blocks.csdac9.layout
 
+# LAYOUT CHECK
+check-layout: build/gds/csdac9.gds
+	$(PYTHON) -m cusplace.check build/gds/csdac9.gds
+
 # ENCODER
 ENCODER_CASES := ramp held random deltasigma
 ENCODER_TRACES := $(ENCODER_CASES:%=build/dem/%.trace)
@@ -48,7 +52,7 @@ build/dem/%.trace: build/dem/encoder.vvp tests/cases/encoder/%.codes
 	vvp -n $< +codes=tests/cases/encoder/$*.codes +trace=$@
 
 # TEST
-test: all encoder
+test: all check-layout encoder
 	$(PYTHON) -m pytest -q -rxX
 
 # SIGNOFF

@@ -54,3 +54,25 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
      - high
      - The NMOS mirror is fed by M7, a copy of one unit's M1 with no cascode, so a low VBP starts it whatever VBC is.
      - benches/startup.sp with own row startup, stretch until the extraction issue makes it binding: IREF applied 2 us after VDD, 341 ns to 437 ns over the three corners on the schematic and 347 ns to 423 ns after extraction, against 1000 ns.
+
+Checks of the drawn array
+-------------------------
+
+The plan asks for a check of the array as drawn. ``make check-layout`` (cusplace/check.py, described in doc/layout.md) reads the GDS alone and judges the common centroid, the dummies and the two guard rings. Each item has a planted fault that signoff runs on every build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Item
+     - Judged
+     - Planted fault and tests
+   * - Common centroid
+     - each unit and the reference within 0.05 um of the array centre in x and y
+     - centroid_broken. tests/test_check.py, test_unit_offset_either_side_of_the_limit (0.04 um passes, 0.06 um fails) and test_swapped_neighbours_move_both_centroids_a_quarter_pitch (hand calculation).
+   * - Dummies
+     - a dummy on every outer position, no unit segment there, no inner position empty
+     - dummies_missing. test_single_missing_dummy_in_the_gds_fails and test_one_missing_dummy_fails.
+   * - Guard rings
+     - the n-tap and p-tap rings around the array each one polygon with one hole, on their supply, with no run longer than 1 um without a tap contact
+     - ring_open. test_ring_with_a_gap_fails (a 0.2 um gap on a side and at a corner, each ring) and test_ring_without_contacts_along_one_side_fails.

@@ -219,7 +219,7 @@ def main(argv=None):
     for result in results:
         print(result.line())
     misses = sum(not result.passed for result in results)
-    print(f"ENCODER FAIL: {misses} misses" if misses else "ENCODER PASS")
+    print(f"ENCODER FAIL: {misses} {'miss' if misses == 1 else 'misses'}" if misses else "ENCODER PASS")
     return 1 if misses else 0
 
 

@@ -9,8 +9,9 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | Command | Does |
 |---|---|
 | `make` | sizes csdac9 from kit operating points, writes every netlist to build/spice/ and every layout to build/gds/, and prints the areas, the array's gate-area efficiency and the time the layout took |
+| `make check-layout` | checks the drawn csdac9 array in build/gds/csdac9.gds: common centroid, dummies and guard rings |
 | `make encoder` | runs the DEM encoder's testbench under Icarus on every code sequence in tests/cases/encoder and checks each trace against equations (4), (6) and (13) |
-| `make test` | builds as `make` does, runs `make encoder`, then runs the tests with pytest |
+| `make test` | builds as `make` does, runs `make check-layout` and `make encoder`, then runs the tests with pytest |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built |
 
 The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs the three commands above and prints signoff/pending.

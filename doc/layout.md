@@ -35,6 +35,28 @@ cusplace/array.py places the segments and draws them. The placement pairs every 
 - Each active row has one met1 gate line, which leaves at both ends on met3 lanes beside the dummy columns.
 - Each of the nine drain nets has a met3 lane over every active column, the same length for every net, and a met2 track below the rings, the same length for every net. Each segment's drain bar is widened over the whole lane bundle and meets its own lane with one via2. So every unit sees the same wiring, and the reference has four times the segments.
 
+## The layout check
+
+`make check-layout` runs cusplace/check.py on build/gds/csdac9.gds. It reads the GDS alone, not the generator's record. It extracts the pfet gate fingers and the connectivity with KLayout's LayoutToNetlist, joins the fingers that share a diffusion into segments, and takes as the array the largest group of equal segments in one n-well. The columns and rows of the grid come from the segment centres. A segment whose gate, source and drain are all on the array's supply is a dummy, and the others are grouped by drain net.
+
+- Common centroid. Each drain group's mean position lies within 0.05 um of the array centre in x and in y. The array centre is the mean of the grid's column and row positions.
+- Dummies. Every position on the outer ring of the grid holds a dummy and no unit segment, and every inner position holds a segment.
+- Guard rings. For the n-tap and the p-tap in turn, the smallest tap polygon whose box holds the array must be one polygon with one hole, with the array inside the hole. Its tap must be on the supply (VDD for the n-tap, the substrate net VSS for the p-tap) and no run of the ring longer than 1 um may lack a tap contact. Other rings of the top cell, around the slices and the bias, do not hold the array and are not judged.
+
+It prints one line per item and ends with LAYOUT CHECK PASS or FAIL. A missing, unreadable or empty GDS, or one without an array, ends it with exit status 2.
+
+On this commit every item passes. Every unit and the reference lie on the centre to the printed 0.001 um, the 32 dummies fill the outer ring, and the longest runs without a tap contact are 0.56 um on the n-tap ring and 0.59 um on the p-tap ring, both at a corner. The check took 0.7 s.
+
+Three planted faults, each a patch in tests/faults, must make it fail. signoff applies each to a copy of the project, rebuilds the layout and runs `make check-layout`.
+
+| Fault | Patch does | The check prints |
+|---|---|---|
+| centroid_broken | the first two side-by-side segments of different units trade places (unit 8 and the reference in the bottom core row) | unit 8 off by -3.200 um in x, the reference by +0.800 um |
+| dummies_missing | the top row of dummies is left out | 22 of 30 positions on the outer ring hold a dummy, with unit segments on the new top row, and every unit 7.107 um off the centre in y |
+| ring_open | a 0.2 um gap through the p-tap ring on its right side | the p-tap around the array is one polygon with 0 holes |
+
+The swap of one segment moves each of the two units' centroids by a quarter of the 12.8 um column pitch, 3.2 um, as tests/test_check.py confirms for two units of four segments.
+
 ## The router
 
 cusplace/route.py routes the top cell net by net on a grid taken from the rules: met2 tracks run horizontally at 0.51 um, met1 and met3 lanes vertically at 0.67 um, and every node is a via pad wide, so that pads on neighbouring nodes keep the spacing rule.
