@@ -2,6 +2,8 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/spice/csdac9.spice
 .param vdd=3.3
+* KLU factors the extracted netlist with its wire resistors several times faster than the default solver.
+.option klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -21,7 +21,7 @@ def read_currents(path):
 
 
 def figures(currents):
-    """Full scale, endpoint INL, DNL and unit currents, in uA and LSB."""
+    """Full scale, endpoint INL, DNL, unit currents and their spread, in uA, LSB and percent."""
     if len(currents) != CODES:
         raise BenchError(f"{len(currents)} codes given, not {CODES}")
     lsb = (currents[-1] - currents[0]) / (CODES - 1)
@@ -30,7 +30,8 @@ def figures(currents):
     inl = max(abs((current - currents[0]) / lsb - code) for code, current in enumerate(currents))
     steps = [after - before for before, after in zip(currents, currents[1:])]
     dnl = max(abs(step / lsb - 1) for step in steps)
-    values = {"full_scale_ua": currents[-1] * 1e6, "inl_lsb": inl, "dnl_lsb": dnl}
+    spread = 100 * (max(steps) - min(steps)) / (sum(steps) / len(steps))
+    values = {"full_scale_ua": currents[-1] * 1e6, "inl_lsb": inl, "dnl_lsb": dnl, "unit_spread_pct": spread}
     values |= {f"unit{index}_ua": step * 1e6 for index, step in enumerate(steps, start=1)}
     return values
 

@@ -2,6 +2,8 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/spice/csdac9.spice
 .param vdd=3.3
+* KLU factors the extracted netlist with its wire resistors several times faster than the default solver.
+.option klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,7 +17,9 @@ vd d 0 pulse(0 {vdd} 2u 1n 1n 3u 8u)
 xdut vdd vss iref d d d d d d d d outp outn csdac9
 
 .control
-tran 0.2n 8u
+* A step of at most 1 ns is fine enough for a settling time of tens of ns, where the
+* default of 0.2 ns took minutes on the netlist with wire resistors.
+tran 0.2n 8u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata settle_out.txt v(outp) v(outn) v(d)

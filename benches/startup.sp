@@ -2,6 +2,8 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/spice/csdac9.spice
 .param vdd=3.3
+* KLU factors the extracted netlist with its wire resistors several times faster than the default solver.
+.option klu
 
 vdd vdd 0 pwl(0 0 100n {vdd})
 vss vss 0 0
@@ -14,7 +16,8 @@ ed d 0 vdd 0 1
 xdut vdd vss iref d d d d d d d d outp outn csdac9
 
 .control
-tran 1n 8u
+* A step of at most 5 ns is fine enough for a start-up time of hundreds of ns.
+tran 1n 8u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata startup_outp.txt i(voutp) i(viref)

@@ -1,7 +1,7 @@
 Design review of csdac9
 =======================
 
-The plan of csdac9 had two reviews. The first (findings R1 to R6) was made before any code, and the plan was fixed for it. The second (cases S1 and S2) came from a reading of the fixed plan and found two faults in the cascode bias. The table gives each failing case, what we did about it, and the test or run that covers it. Where the covering part belongs to a later stage, the row says so.
+csdac9 had three reviews. The first (findings R1 to R6) was made on the plan before any code, and the plan was fixed for it. The second (cases S1 and S2) came from a reading of the fixed plan and found two faults in the cascode bias. The third, of the as-built bias and benches, found cases S3 and S4. The table gives each failing case, what we did about it, and the test or run that covers it. Where the covering part belongs to a later stage, the row says so.
 
 The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the schematic before the layout existed (commit 0a8ea59) and on the extracted csdac9 since (doc/layout.md gives both), from ``python3 -m pytest -s tests/test_bias.py tests/test_sizing.py``, and for the encoder from ``make encoder``.
 
@@ -22,7 +22,7 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
    * - R2
      - Matching was sized from the gm/ID at tt, but gm/ID is highest at ff_cold.
      - high
-     - sizing.py takes gm/ID from a kit operating point at each corner (10.9, 9.2 and 12.6 /V at tt, ss_hot and ff_cold) and sizes M1 at ff_cold for 0.7 %, 584 um^2 per unit.
+     - sizing.py takes gm/ID from a kit operating point at each corner (10.9, 9.2 and 12.6 /V at tt, ss_hot and ff_cold) and sizes M1 at ff_cold, first for 0.7 % (584 um^2 per unit) and since case S3 for 0.65 % (677 um^2 per unit).
      - The printed tables of ``python3 -m blocks.csdac9.sizing``, quoted in doc/sizing.md. Rows unit_sigma_1 to unit_sigma_8 at ff_cold on the schematic. tests/test_sizing.py, test_source_point_against_schematic holds the predicted VSG and gm/ID at tt to an ngspice operating point within 5 %.
    * - R3
      - Body effect raises VSG(M2) by about 75 mV over a plain diode, so VSD(M1) fell below VDSAT at ss_hot.
@@ -38,7 +38,7 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
      - The compliance bench printed a fraction against a row in percent.
      - high
      - benches/compliance_post.py prints 100 x (max - min)/mean.
-     - tests/test_benches.py, test_compliance_just_past_one_percent and test_compliance_worst_unit_in_both_orders (hand-computed sweeps). The fault compliance_cliff is a later stage.
+     - tests/test_benches.py, test_compliance_just_past_one_percent and test_compliance_worst_unit_in_both_orders (hand-computed sweeps). The planted fault compliance_cliff (tests/faults/compliance_cliff.patch, M6 five times as wide) must fail the compliance row in signoff's faults check, and tests/faults/compliance_cliff.md gives its hand calculation.
    * - R6
      - The 15 dB in-band DEM target is missed on about one sample in five with first-order shaping.
      - medium
@@ -54,6 +54,16 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
      - high
      - The NMOS mirror is fed by M7, a copy of one unit's M1 with no cascode, so a low VBP starts it whatever VBC is.
      - benches/startup.sp with own row startup, stretch until the extraction issue makes it binding: IREF applied 2 us after VDD, 341 ns to 437 ns over the three corners on the schematic and 347 ns to 423 ns after extraction, against 1000 ns.
+   * - S3
+     - Unit 7 read 0.90 % sigma/mean at ff_cold on the schematic, 10 % under the limit. The eight estimates averaged 0.72 %, so that was the spread of a 40-sample estimate, and the extracted netlist draws its samples afresh.
+     - medium
+     - M1 is sized for 0.65 % at ff_cold, 677 um^2 per unit against 584 um^2 before, and the array follows (doc/sizing.md, Matching).
+     - Rows unit_sigma_1 to unit_sigma_8 after extraction at ff_cold (doc/layout.md, The rows after extraction).
+   * - S4
+     - The compliance bench swept OUTP only, so the OUTN switch and its path were never judged.
+     - medium
+     - benches/compliance.sp sweeps each unit into OUTP and into OUTN, and unit_shift_pct is the worse of the two. The sweep is now one slow transient ramp per unit, which the extracted netlist with wire resistance needs to run in seconds.
+     - Rows compliance and compliance_mismatch. tests/test_benches.py, test_compliance_outn_alone_just_past_one_percent, test_compliance_worse_output_in_both_orders, test_compliance_outn_against_hand_calculation, and test_compliance_ramp_against_dc_sweeps (the ramp against plain dc sweeps of the schematic at tt, 0.1168 % against 0.1167 %).
 
 Checks of the drawn array
 -------------------------

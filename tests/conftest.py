@@ -42,13 +42,16 @@ def design(tmp_path_factory):
     return {"record": record, "netlist": folder / "spice" / "csdac9.spice", "folder": folder}
 
 
-SCHEMATIC_POINT = """* csdac9 operating point on the schematic
-vdd vdd 0 {vdd}
+SCHEMATIC_POINT = """* csdac9 operating point on the schematic at {corner}
+.lib {library} {process}
+.temp {temp:g}
+.include {netlist}
+vdd vdd 0 {vdd:g}
 vss vss 0 0
 iref iref vss 40u
 voutp outp 0 2.5
 voutn outn 0 2.5
-vd d 0 {vdd}
+vd d 0 {vdd:g}
 xdut vdd vss iref d d d d d d d d outp outn csdac9
 .control
 op
@@ -71,12 +74,18 @@ def schematic_points(design):
     """The schematic's operating point at each corner, code 8, both outputs at 2.5 V."""
     from concurrent.futures import ThreadPoolExecutor
 
-    from blocks.csdac9.sizing import CORNERS
-    import run
+    from blocks.csdac9.sizing import CORNERS, SizingError, kit_library, ngspice, printed
 
-    deck = design["folder"] / "schematic_point.sp"
-    deck.write_text(SCHEMATIC_POINT)
+    names = SCHEMATIC_POINT.split("\nprint ")[1].split("\n")[0].split()
+
+    def point(corner):
+        deck = SCHEMATIC_POINT.format(corner=corner.name, library=kit_library(), process=corner.process,
+                                      temp=corner.temp, netlist=design["netlist"], vdd=corner.vdd)
+        values = printed(ngspice(deck, design["folder"] / "point" / corner.name))
+        if missing := [name for name in names if name not in values]:
+            raise SizingError(f"the operating point at {corner.name} did not print {', '.join(missing)}")
+        return values
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run.run, "schematic_point", name, design["folder"] / "point" / name,
-                                  netlist=design["netlist"], deck=deck) for name in CORNERS}
+        jobs = {name: pool.submit(point, corner) for name, corner in CORNERS.items()}
         return {name: job.result() for name, job in jobs.items()}

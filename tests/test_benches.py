@@ -1,13 +1,17 @@
 import pytest
 
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import compliance_post
 import dc_post
 import settle_post
 import startup_post
-from wrdata import BenchError
+from wrdata import BenchError, read_run
 
+ROOT = Path(__file__).resolve().parents[1]
 LSB = 10e-6
 
 
@@ -125,6 +129,47 @@ def sweep(current, slope):
     return [[0.5 + 0.5 * step, current * (1 + slope * step)] for step in range(5)]
 
 
+def compliance_rows(outp, outn):
+    """Rows of a compliance run: segment k sweeps unit k into OUTP, then unit k - 8 into OUTN."""
+    rows = []
+    time = 0.0
+    for segment, sweep_rows in enumerate(outp + outn, start=1):
+        into_outp = segment <= 8
+        rows.append([time, 0.0, segment, 1.5, 70e-6, 1.5, 70e-6])
+        for voltage, current in sweep_rows:
+            time += 1e-3
+            if into_outp:
+                rows.append([time, 1.0, segment, voltage, current, 1.5, 70e-6])
+            else:
+                rows.append([time, 1.0, segment, 1.5, 70e-6, voltage, current])
+    return rows
+
+
+def write_rows(folder, rows, header=compliance_post.COLUMNS):
+    text = " " + "  ".join(header) + " \n"
+    text += "".join(" " + "  ".join(f"{value:.10e}" for value in row) + " \n" for row in rows)
+    (folder / compliance_post.FILE_NAME).write_text(text)
+    return folder
+
+
+def write_compliance(folder, outp, outn):
+    return write_rows(folder, compliance_rows(outp, outn))
+
+
+def compliance_figures(folder, capsys):
+    assert compliance_post.main(["compliance_post.py", str(folder / compliance_post.FILE_NAME)]) == 0
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+
+
+def flat():
+    return [sweep(10e-6, 0.0) for _ in range(8)]
+
+
+def linear(shift, sense=1):
+    """A unit whose current moves linearly by shift percent of its mean over the sweep."""
+    return [[0.5 + 0.5 * step, 10e-6 * (1 + sense * shift / 100 * (step - 2) / 4)] for step in range(5)]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_compliance_worst_unit_in_both_orders(order):
     blocks = [sweep(10e-6, 0.001) for _ in range(8)]
@@ -142,12 +187,94 @@ def test_compliance_just_past_one_percent():
     assert shifts[0] == pytest.approx(1.01)
 
 
-def test_compliance_bad_input_fails(tmp_path, capsys):
-    assert compliance_post.main(["compliance_post.py", str(tmp_path / "none.txt")]) != 0
-    path = tmp_path / "compliance_outp.txt"
-    path.write_text(("v-sweep i(voutp)\n" + "".join(f"{0.5 + 0.5 * step} 1e-5\n" for step in range(5))) * 7)
-    assert compliance_post.main(["compliance_post.py", str(path)]) != 0
-    assert capsys.readouterr().out == ""
+def test_compliance_outn_alone_just_past_one_percent(tmp_path, capsys):
+    outn = flat()
+    outn[4] = linear(1.01, sense=-1)
+    values = compliance_figures(write_compliance(tmp_path, flat(), outn), capsys)
+    assert values["unit_shift_outn_pct"] == pytest.approx(1.01, rel=1e-5)
+    assert values["unit_shift_outp_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["unit_shift_pct"] == pytest.approx(1.01, rel=1e-5)
+
+
+@pytest.mark.parametrize("outp_shift, outn_shift", [(0.9, 0.6), (0.6, 0.9)])
+def test_compliance_worse_output_in_both_orders(tmp_path, capsys, outp_shift, outn_shift):
+    outp, outn = flat(), flat()
+    outp[2], outn[6] = linear(outp_shift), linear(outn_shift)
+    values = compliance_figures(write_compliance(tmp_path, outp, outn), capsys)
+    assert values["unit_shift_outp_pct"] == pytest.approx(outp_shift, rel=1e-5)
+    assert values["unit_shift_outn_pct"] == pytest.approx(outn_shift, rel=1e-5)
+    assert values["unit_shift_pct"] == pytest.approx(0.9, rel=1e-5)
+
+
+def test_compliance_outn_against_hand_calculation(tmp_path, capsys):
+    # Unit 3 into OUTN reads 10.00, 10.06, 10.03, 10.05, 10.02 uA, so the shift is
+    # 100 x 0.06 / 10.032 = 0.59809 %, and the last minus the first would give a third of it.
+    outn = flat()
+    outn[2] = [[0.5, 10.00e-6], [1.0, 10.06e-6], [1.5, 10.03e-6], [2.0, 10.05e-6], [2.5, 10.02e-6]]
+    # OUTP carries a different figure, 0.2 %, so a swap of the two outputs shows.
+    outp = flat()
+    outp[0] = linear(0.2)
+    values = compliance_figures(write_compliance(tmp_path, outp, outn), capsys)
+    assert values["unit_shift_outn_pct"] == pytest.approx(0.59809, abs=1e-5)
+    assert values["unit_shift_outp_pct"] == pytest.approx(0.2, abs=1e-5)
+    assert values["unit_shift_pct"] == pytest.approx(0.59809, abs=1e-5)
+
+
+def test_compliance_signoff_folder(tmp_path, capsys, monkeypatch):
+    write_compliance(tmp_path, flat(), flat())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert compliance_post.main(["compliance_post.py"]) == 0
+    assert capsys.readouterr().out == "unit_shift_pct = 0\nunit_shift_outp_pct = 0\nunit_shift_outn_pct = 0\n"
+
+
+def garbled(folder):
+    path = folder / compliance_post.FILE_NAME
+    path.write_text(path.read_text().replace("1.0000000000e-05", "1.00000x0000e-05", 1))
+
+
+def rows_changed(change):
+    def edit(folder):
+        write_rows(folder, change(compliance_rows(flat(), flat())))
+    return edit
+
+
+def outn_unit(index, rows):
+    outn = flat()
+    outn[index] = rows
+    return lambda folder: write_compliance(folder, flat(), outn)
+
+
+BAD_COMPLIANCE = {
+    "missing": lambda folder: (folder / compliance_post.FILE_NAME).unlink(),
+    "empty": lambda folder: (folder / compliance_post.FILE_NAME).write_text(""),
+    "garbled": garbled,
+    "two runs": lambda folder: (folder / compliance_post.FILE_NAME).write_text(
+        (folder / compliance_post.FILE_NAME).read_text() * 2),
+    "wrong header": lambda folder: write_rows(folder, compliance_rows(flat(), flat()),
+                                              [name.replace("gate", "window") for name in compliance_post.COLUMNS]),
+    "outn seven sweeps": rows_changed(lambda rows: [row for row in rows if row[2] != 16]),
+    "segment seventeen": rows_changed(lambda rows: rows + [[1.0, 1.0, 17, 0.5, 1e-5, 1.5, 7e-5]]),
+    "outn short sweep": outn_unit(5, sweep(10e-6, 0.0)[:2]),
+    "outn sweep out of order": outn_unit(5, [sweep(10e-6, 0.0)[index] for index in (0, 2, 1, 3, 4)]),
+    "outn dead unit": outn_unit(5, sweep(0.0, 0.0)),
+    "outn reversed current": outn_unit(5, sweep(-10e-6, 0.001)),
+    "outn nan": outn_unit(5, [[0.5 + 0.5 * step, math.nan if step == 2 else 10e-6] for step in range(5)]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_COMPLIANCE))
+def test_compliance_bad_input_fails(tmp_path, capsys, case):
+    BAD_COMPLIANCE[case](write_compliance(tmp_path, flat(), flat()))
+    assert compliance_post.main(["compliance_post.py", str(tmp_path / compliance_post.FILE_NAME)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("compliance_post: ")
+
+
+def test_compliance_missing_folder_fails(tmp_path, capsys):
+    assert compliance_post.main(["compliance_post.py", str(tmp_path / "none" / compliance_post.FILE_NAME)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "missing" in captured.err
 
 
 # START-UP
@@ -244,13 +371,99 @@ def test_settle_missing_file_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-# DC DECK
+# DECKS ON THE SCHEMATIC
+
+def signoff_sim(bench, corner, folder, *options):
+    """The figures that signoff prints for one run of a bench of signoff/csdac9.toml."""
+    done = subprocess.run(["signoff", "sim", "signoff/csdac9.toml", bench, "--corner", corner, "--out", str(folder),
+                           "-j", "1", *options], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, f"signoff sim {bench} failed:\n{done.stdout}{done.stderr}"
+    line = re.search(rf"(?m)^{bench} {corner}: (.+)$", done.stdout)
+    assert line, f"signoff sim {bench} printed no figures at {corner}:\n{done.stdout}"
+    return {name: float(value) for name, value in (item.split("=") for item in line[1].split(", "))}
+
 
 @pytest.mark.spice
-def test_dc_deck_on_schematic(design, tmp_path):
-    import run
-
-    values = run.run("dc", "tt", tmp_path, netlist=design["netlist"])
+def test_dc_deck_on_schematic(tmp_path):
+    values = signoff_sim("dc", "tt", tmp_path / "signoff", "--schematic", "--samples", "0")
     print(" ".join(f"{name}={value:.5g}" for name, value in values.items()))
     assert 76 <= values["full_scale_ua"] <= 84
-    assert sorted(values) == sorted(["full_scale_ua", "inl_lsb", "dnl_lsb", *(f"unit{unit}_ua" for unit in range(1, 9))])
+    assert sorted(values) == sorted(dc_post.figures(transfer()))
+
+
+@pytest.mark.spice
+def test_compliance_deck_on_schematic(tmp_path, figure):
+    folder = tmp_path / "signoff"
+    values = signoff_sim("compliance", "tt", folder, "--schematic", "--samples", "0")
+    figure("tt schematic: " + ", ".join(f"{name} {value:.4g} %" for name, value in values.items()))
+    assert sorted(values) == ["unit_shift_outn_pct", "unit_shift_outp_pct", "unit_shift_pct"]
+    assert values["unit_shift_pct"] == max(values["unit_shift_outp_pct"], values["unit_shift_outn_pct"])
+    assert values["unit_shift_pct"] <= 1.0
+    # Each sweep carries one unit, about 1 LSB, so the deck steers the unit under test alone.
+    run = folder / "spec" / "compliance" / "tt"
+    sweeps = compliance_post.segments(read_run(run / compliance_post.FILE_NAME, compliance_post.COLUMNS))
+    for output, blocks in sweeps.items():
+        means = [sum(current for _, current in rows) / len(rows) for rows in blocks]
+        assert len(means) == 8 and all(0.9 * LSB < mean < 1.1 * LSB for mean in means), (output, means)
+
+
+# COMPLIANCE AGAINST A DC SWEEP
+
+DC_COMPLIANCE = """* csdac9 output compliance by dc sweeps, the second simulation of the compliance bench
+.lib {library} tt
+.include {netlist}
+.param vdd=3.3
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+iref iref vss 40u
+voutp outp 0 1.5
+voutn outn 0 1.5
+{inputs}
+xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
+.control
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+foreach unit 1 2 3 4 5 6 7 8
+  alter ed$unit gain = 1
+  dc voutp 0.5 2.5 0.02
+  wrdata sweep_outp.txt i(voutp)
+  set appendwrite
+  alter ed$unit gain = 0
+end
+foreach unit 1 2 3 4 5 6 7 8
+  alter ed$unit gain = 1
+end
+unset appendwrite
+foreach unit 1 2 3 4 5 6 7 8
+  alter ed$unit gain = 0
+  dc voutn 0.5 2.5 0.02
+  wrdata sweep_outn.txt i(voutn)
+  set appendwrite
+  alter ed$unit gain = 1
+end
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_compliance_ramp_against_dc_sweeps(tmp_path, figure):
+    # The bench sweeps each output with a slow ramp in one transient. Plain dc sweeps of the same
+    # schematic, our own run with the kit's tt models, must give the same figures.
+    from blocks.csdac9.sizing import kit_library, ngspice
+    from wrdata import read_blocks
+
+    ramp = signoff_sim("compliance", "tt", tmp_path / "signoff", "--schematic", "--samples", "0")
+    inputs = "\n".join(f"ed{unit} d{unit} 0 vdd 0 0" for unit in range(1, 9))
+    deck = DC_COMPLIANCE.format(library=kit_library(), netlist=ROOT / "build" / "spice" / "csdac9.spice",
+                                inputs=inputs)
+    ngspice(deck, tmp_path / "dc")
+    sweeps = {}
+    for output in ("outp", "outn"):
+        blocks = read_blocks(tmp_path / "dc" / f"sweep_{output}.txt", ["v-sweep", f"i(v{output})"])
+        sweeps[output] = max(compliance_post.unit_shifts(blocks, output))
+    figure(f"tt schematic compliance: ramp OUTP {ramp['unit_shift_outp_pct']:.4f} %, OUTN "
+           f"{ramp['unit_shift_outn_pct']:.4f} %; dc sweeps OUTP {sweeps['outp']:.4f} %, OUTN {sweeps['outn']:.4f} %")
+    for output in ("outp", "outn"):
+        assert ramp[f"unit_shift_{output}_pct"] == pytest.approx(sweeps[output], abs=0.01)

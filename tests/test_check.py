@@ -96,7 +96,7 @@ def test_swapped_neighbours_move_both_centroids_a_quarter_pitch(tmp_path, design
         offsets[unit] = (x, y)
     assert offsets[left] == pytest.approx((quarter, 0.0), abs=0.001)
     assert offsets[right] == pytest.approx((-quarter, 0.0), abs=0.001)
-    assert quarter == pytest.approx(3.2, abs=0.01)
+    assert quarter == pytest.approx(3.4, abs=0.01)
 
 
 # DUMMIES

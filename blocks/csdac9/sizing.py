@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,11 +30,33 @@ class Corner:
     res: str
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 3.3, 27.0, "nom"),
-    "ss_hot": Corner("ss_hot", "ss", 3.0, 125.0, "high"),
-    "ff_cold": Corner("ff_cold", "ff", 3.6, -40.0, "low"),
-}
+LIMITS = ROOT / "signoff" / "csdac9.limits.toml"
+SIZED_AT = ("tt", "ss_hot", "ff_cold")
+
+
+def read_corners(path=LIMITS):
+    """The corners of the locked specification, so that they are given once."""
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except FileNotFoundError:
+        raise SizingError(f"{path} does not exist, so the corners can't be read") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} can't be read: {error}") from None
+    corners = {}
+    for entry in entries:
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                            float(entry["temp"]), entry.get("res", "nom"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"a corner of {path} lacks or garbles {error}") from None
+    missing = [name for name in SIZED_AT if name not in corners]
+    if missing:
+        raise SizingError(f"{path} has no corner {', '.join(missing)}, which the sizing needs")
+    return corners
+
+
+CORNERS = read_corners()
 
 # DESIGN TARGETS
 
@@ -42,7 +65,7 @@ REFERENCE_CURRENT = 40e-6
 UNITS = 8
 SEGMENTS_PER_UNIT = 4
 REFERENCE_COPIES = 4
-SIGMA_BUDGET = 0.007
+SIGMA_BUDGET = 0.0065
 OUTPUT_HIGH = 2.5
 SWITCH_DROP = 0.02
 SOURCE_ASPECT = 20.0
@@ -483,7 +506,7 @@ def tables(record):
     out.append("|---|---|---|---|---|---|")
     for name, row in record["sigma"].items():
         out.append(f"| {name} | {row['gm_id']:.2f} | {1e3 * row['sigma_vt_unit']:.3f} | {1e3 * row['sigma_vt_reference']:.3f} | "
-                   f"{100 * row['sigma_over_mean']:.3f} | {100 * design['sigma_budget']:.1f} |")
+                   f"{100 * row['sigma_over_mean']:.3f} | {100 * design['sigma_budget']:g} |")
     out.append("")
     room = record["headroom"]
     switch = devices["switch"]
@@ -521,8 +544,9 @@ def tables(record):
                f"(W/L {record['triode_aspect']:.2f} asked for).")
     out.append("")
     edges = record["driver_edges"]
-    out.append(f"Drivers at ss_hot: load {1e15 * edges['load']:.1f} fF, rising edge {1e9 * edges['rise']:.2f} ns, "
-               f"falling edge {1e9 * edges['fall']:.2f} ns, pull-down over pull-up {edges['skew']:.1f}.")
+    out.append(f"Drivers at ss_hot: gate load {1e15 * edges['load']:.1f} fF, time to VDD/2 at constant current "
+               f"{1e9 * edges['rise']:.2f} ns rising and {1e9 * edges['fall']:.2f} ns falling, "
+               f"pull-down over pull-up {edges['skew']:.1f}.")
     out.append("")
     out.append("Drawn devices\n")
     out.append("| Device | Role | Model | W um | L um | fingers | count |")

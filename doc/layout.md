@@ -35,6 +35,17 @@ cusplace/array.py places the segments and draws them. The placement pairs every 
 - Each active row has one met1 gate line, which leaves at both ends on met3 lanes beside the dummy columns.
 - Each of the nine drain nets has a met3 lane over every active column, the same length for every net, and a met2 track below the rings, the same length for every net. Each segment's drain bar is widened over the whole lane bundle and meets its own lane with one via2. So every unit sees the same wiring, and the reference has four times the segments.
 
+## Supply drop in the array
+
+csdac9 and csdac9_array are extracted with wire resistance (parasitics = "rc"), since the array's VDD straps carry the whole 120 uA and a drop of 1 mV moves a unit by about 1 %. We checked the drop by hand against the extracted netlist at tt.
+
+- The route from the VDD pad lands at the left end of the met2 bus above the rings. The bus and the seven straps are 2.4 um wide, met2 has 0.125 ohm per square in the kit's Magic technology file, and each active segment draws 2.5 uA from the straps beside its column.
+- Along the bus the drop reaches 255 uV at the rightmost strap, and down the straps the worst segment sees 300 uV. One unit drawn in one place there would be off by gm/ID x 300 uV, 0.33 % at 10.9 /V.
+- The common centroid averages most of it away. Each unit's mean drop over its four segments, from the same squares and currents, spreads by 10.8 uV, which is 0.0118 % of a unit.
+- `signoff sim signoff/csdac9.toml dc --corner tt --samples 0` prints unit_spread_pct, the spread of the eight unit currents over their mean, as 0.0092 % on the extracted netlist. The same command with capacitance alone, parasitics = "c" as before, gave units equal to 1e-10 LSB.
+
+tests/test_supply.py makes both figures and asks that they agree within a factor of 2. The systematic INL of that run is 5.6e-5 LSB, far under a tenth of the 0.5 LSB limit, so the supply keeps its straps as drawn.
+
 ## The layout check
 
 `make check-layout` runs cusplace/check.py on build/gds/csdac9.gds. It reads the GDS alone, not the generator's record. It extracts the pfet gate fingers and the connectivity with KLayout's LayoutToNetlist, joins the fingers that share a diffusion into segments, and takes as the array the largest group of equal segments in one n-well. The columns and rows of the grid come from the segment centres. A segment whose gate, source and drain are all on the array's supply is a dummy, and the others are grouped by drain net.
@@ -45,17 +56,17 @@ cusplace/array.py places the segments and draws them. The placement pairs every 
 
 It prints one line per item and ends with LAYOUT CHECK PASS or FAIL. A missing, unreadable or empty GDS, or one without an array, ends it with exit status 2.
 
-On this commit every item passes. Every unit and the reference lie on the centre to the printed 0.001 um, the 32 dummies fill the outer ring, and the longest runs without a tap contact are 0.56 um on the n-tap ring and 0.59 um on the p-tap ring, both at a corner. The check took 0.7 s.
+On this commit every item passes. Every unit and the reference lie on the centre to the printed 0.001 um, the 32 dummies fill the outer ring, and the longest runs without a tap contact are 0.46 um on the n-tap ring and 0.49 um on the p-tap ring. The check took 0.6 s.
 
 Three planted faults, each a patch in tests/faults, must make it fail. signoff applies each to a copy of the project, rebuilds the layout and runs `make check-layout`.
 
 | Fault | Patch does | The check prints |
 |---|---|---|
-| centroid_broken | the first two side-by-side segments of different units trade places (unit 8 and the reference in the bottom core row) | unit 8 off by -3.200 um in x, the reference by +0.800 um |
-| dummies_missing | the top row of dummies is left out | 22 of 30 positions on the outer ring hold a dummy, with unit segments on the new top row, and every unit 7.107 um off the centre in y |
+| centroid_broken | the first two side-by-side segments of different units trade places (unit 8 and the reference in the bottom core row) | unit 8 off by -3.400 um in x, the reference by +0.850 um |
+| dummies_missing | the top row of dummies is left out | 22 of 30 positions on the outer ring hold a dummy, with unit segments on the new top row, and every unit 7.648 um off the centre in y |
 | ring_open | a 0.2 um gap through the p-tap ring on its right side | the p-tap around the array is one polygon with 0 holes |
 
-The swap of one segment moves each of the two units' centroids by a quarter of the 12.8 um column pitch, 3.2 um, as tests/test_check.py confirms for two units of four segments.
+The swap of one segment moves each of the two units' centroids by a quarter of the 13.6 um column pitch, 3.4 um, as tests/test_check.py confirms for two units of four segments.
 
 ## The router
 

@@ -33,13 +33,15 @@ The kit draws one threshold shift per instance, sw_mm_vth0 / sqrt(l w mult) with
 
     sigma(Iunit)/Iunit = (gm/ID) x sqrt(sigma(VT,M1)^2 + sigma(VT,M1R)^2)
 
-with sigma(VT,M1R) half of sigma(VT,M1). We size at ff_cold, where gm/ID is highest, for 0.7 %. At W/L 20 this asks for W L = 584 um^2 per unit, drawn as four segments of W 26.78 um (two fingers of 13.39 um) and L 5.45 um, which draw close to square.
+with sigma(VT,M1R) half of sigma(VT,M1). We size at ff_cold, where gm/ID is highest, for 0.65 %. At W/L 20 this asks for W L = 677 um^2 per unit, drawn as four segments of W 28.94 um (two fingers of 14.47 um) and L 5.85 um, which draw close to square.
 
 | Corner | gm/ID 1/V | sigma VT(M1) mV | sigma VT(M1R) mV | sigma(Iunit)/Iunit % | budget % |
 |---|---|---|---|---|---|
-| tt | 10.93 | 0.497 | 0.248 | 0.607 | 0.7 |
-| ss_hot | 9.15 | 0.497 | 0.248 | 0.508 | 0.7 |
-| ff_cold | 12.60 | 0.497 | 0.248 | 0.700 | 0.7 |
+| tt | 10.93 | 0.461 | 0.231 | 0.563 | 0.65 |
+| ss_hot | 9.15 | 0.461 | 0.231 | 0.472 | 0.65 |
+| ff_cold | 12.60 | 0.461 | 0.231 | 0.650 | 0.65 |
+
+The budget was 0.7 % at first. The unit_sigma rows estimate each unit's sigma/mean from 40 samples, and such an estimate spreads by about 11 % of its value. At 0.7 % the worst of the 24 estimates came within 10 % of the 1 % limit (unit 7 at 0.90 % on the schematic). At 0.65 % the same spread leaves room, for about 16 % more gate area.
 
 ## Headroom
 
@@ -52,7 +54,7 @@ At ss_hot with OUTP at 2.5 V the three devices share 0.5 V. The switch takes 20 
 | source M1 | 0.193 | 0.265 | 0.072 |
 | total | | 0.500 | |
 
-The switch is sized at the worst of the three corners for RON x 10 uA <= 20 mV with the gate at 0 V. The inverters drive 16 fF at ss_hot. The pull-up is the longest (L 4 um at W 0.42 um) that keeps the rising edge under 10 ns, which gives 5.5 ns rising, 0.15 ns falling and a pull-down 37 times stronger than the pull-up.
+The switch is sized at the worst of the three corners for RON x 10 uA <= 20 mV with the gate at 0 V. The inverters drive 16 fF at ss_hot. The pull-up is the longest (L 4 um at W 0.42 um) that keeps the rising edge under 10 ns by a hand formula, and the pull-down is 37 times stronger. The formula takes the time to charge the gate-oxide load to VDD/2 at the pull-up's saturation current, 5.5 ns rising and 0.15 ns falling. That is not the 10 % to 90 % edge. The pull-up leaves saturation as the gate nears VDD and the wiring adds load, and the review of the as-built circuit found about 11 ns from 10 % to 90 % in simulation at ss_hot. Settling, about 35 ns against 200 ns, is not at risk from it.
 
 ## Cascode bias
 
@@ -66,7 +68,7 @@ Each option is set to VSD(M1) = 0.265 V at ss_hot.
 
 - The series resistor (6.55 kOhm at ss_hot) holds VSD(M1) best at the three sign-off corners, since its negative temperature coefficient offsets its high corner at ss_hot. With ss transistors and low resistors at 125 C, a crossing outside the sign-off corners, it gives 0.211 V against a VDSAT of 0.193 V.
 - The plan's M5 on a replica of M1 puts two current sources in series. Its VSD moves by 36 mV to 88 mV for each percent of current error, and the M1 copy that feeds the mirror already carries 5.3 % to 7.3 % more than M1 because its drain sits about 2 V lower.
-- The triode replica (M6 W 27.74 um, L 5.45 um) uses no passive device, and VSD(M1) follows VDSAT(M1), so the margin stays between 55 mV and 72 mV at every corner. We chose it for that reason.
+- The triode replica (M6 W 29.78 um, L 5.85 um) uses no passive device, and VSD(M1) follows VDSAT(M1), so the margin stays between 55 mV and 72 mV at every corner. We chose it for that reason.
 
 On the schematic the chosen bias gives the following (from `python3 -m pytest -s tests/test_bias.py`, outputs at 2.5 V, code 8).
 
@@ -80,22 +82,22 @@ The review asked for VSD(M1) within +/- 30 mV of its design value at every corne
 
 ## Results on the schematic
 
-benches/run.py runs a deck as the sign-off does, with the corner's models, temperature, supply and seed and the netlist in build/spice. The start-up bench turns VDD on with IREF off and applies IREF 2 us later with a 100 ns edge at code 8.
+We run the benches with `signoff sim`, which adds the corner's models, temperature, supply and seed to each deck, and `--schematic` takes the netlists in build/spice. The start-up bench turns VDD on with IREF off and applies IREF 2 us later with a 100 ns edge at code 8. The figures below come from `signoff sim signoff/csdac9.toml compliance settle startup dc --corner tt,ss_hot,ff_cold --schematic --samples 0`.
 
-| Figure | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| full_scale_ua, no mismatch | 80.04 | 80.03 | 80.06 | `python3 benches/run.py dc --corner C` |
-| unit_shift_pct | 0.12 | 0.20 | 0.10 | `python3 benches/run.py compliance --corner C` |
-| t_settle_ns | 29.4 | 30.5 | 29.3 | `python3 benches/run.py settle --corner C` |
-| t_start_ns | 422 | 341 | 437 | `python3 benches/run.py startup --corner C` |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| full_scale_ua, no mismatch | 80.04 | 80.03 | 80.06 |
+| unit_shift_pct, worse of OUTP and OUTN | 0.117 | 0.193 | 0.096 |
+| t_settle_ns | 29.0 | 30.3 | 29.0 |
+| t_start_ns | 474 | 377 | 492 |
 
-Over 40 mismatch samples (seeds 1 to 40, `python3 benches/run.py dc --corner C --samples 40`) the dc bench gives the following.
+Over the 40 mismatch samples that signoff draws (`signoff sim signoff/csdac9.toml dc --corner tt,ff_cold --schematic --samples 40`) the dc bench gives the following.
 
 | Figure | tt | ff_cold |
 |---|---|---|
-| unit sigma/mean, eight units | 0.47 % to 0.79 % | 0.53 % to 0.90 % |
-| full_scale_ua | 79.34 to 80.75 | 79.26 to 80.87 |
-| inl_lsb, worst sample | 0.023 | 0.026 |
-| dnl_lsb, worst sample | 0.017 | 0.020 |
+| unit sigma/mean, eight units | 0.43 % to 0.73 % | 0.52 % to 0.86 % |
+| full_scale_ua, both corners | 79.31 to 80.82 | |
+| inl_lsb, worst sample | | 0.024 |
+| dnl_lsb, worst sample | | 0.018 |
 
-The sizing predicts 0.607 % at tt, and 40 independent copies of one unit with its reference in one ngspice run (tests/test_sizing.py) gave 0.558 %.
+The sizing predicts 0.563 % at tt. tests/test_sizing.py runs 40 independent copies of one unit with its reference in one ngspice run and prints the measured figure.
