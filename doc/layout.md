@@ -78,51 +78,52 @@ cusplace/route.py routes the top cell net by net on a grid taken from the rules:
 - Gaps under the spacing rule between two pieces of one net are filled.
 - Before anything is drawn, the router's own check looks for shorts, spacing errors and opens among the nets it routed, and stops on any. It writes each net's length and via count to build/gds/csdac9_routes.txt.
 
-The eight unit drains are equal inside the array. Between the array and the slices they are not, since the slices stand at different distances: from 29.6 um to 74.9 um with two vias each. The longest adds about 15 ohms in series with M1's drain, which lowers its VSD by 0.15 mV and, through its output conductance of 1.5 uS, its current by 0.2 nA, or 0.002 % of a unit.
+The eight unit drains are equal inside the array. Between the array and the slices they are not, since the slices stand at different distances: from 28.9 um to 72.2 um with two vias each. The longest adds about 15 ohms in series with M1's drain, which lowers its VSD by 0.15 mV and, through its output conductance of 1.5 uS, its current by 0.2 nA, or 0.002 % of a unit.
 
 ## Results
 
-From `make`, as .ci/run runs it on a clean clone of commit a8e3d65, whose layout code this commit keeps:
+From `make`, as .ci/run ran it on a clean clone of commit 6a069c6 pinned to 2 cores, with M1 sized for 0.65 %:
 
 | Figure | Value |
 |---|---|
-| gate area of the 48 segments | 7005.6 um^2 |
-| array, active segments alone | 8562 um^2, gate-area efficiency 81.8 % |
-| array with the dummy ring | 14334 um^2, gate-area efficiency 48.9 % |
-| csdac9_array cell with its rings, straps and channel | 16397 um^2, 42.7 % |
-| csdac9 | 152.94 um x 229.51 um, 35101 um^2 |
-| time to build csdac9 whole from the sizing (benchmark, not a limit) | 4.7 s on an 8-core machine |
+| gate area of the 48 segments | 8126.4 um^2 |
+| array, active segments alone | 9801 um^2, gate-area efficiency 82.9 % |
+| array with the dummy ring | 16404 um^2, gate-area efficiency 49.5 % |
+| csdac9_array cell with its rings, straps and channel | 18600 um^2, 43.7 % |
+| csdac9 | 152.94 um x 239.17 um, 36579 um^2 |
+| time to build csdac9 whole from the sizing (benchmark, not a limit) | 6.1 s on 2 cores |
 
-From `signoff run signoff/csdac9.toml` on the build of `make`:
+From `signoff run signoff/csdac9.toml` in the same run:
 
-| Cell | Area um^2 | Wiring capacitance fF | DRC | LVS | Extraction |
-|---|---|---|---|---|---|
-| csdac9_seg | 227.43 | 39.6 | clean | 1 device, 3 ports | pass |
-| csdac9_slice | 663.18 | 86.2 | clean | 7 devices, 7 ports | pass |
-| csdac9_bias | 3435.2 | 393.4 | clean | 9 devices, 5 ports | pass |
-| csdac9_array | 16397 | 3209 | clean | 48 devices, 11 ports | pass |
-| csdac9 | 35101 | 4514 | clean | 113 devices, 13 ports | pass |
+| Cell | Area um^2 | Wiring capacitance fF | Wire resistors | DRC | LVS | Extraction |
+|---|---|---|---|---|---|---|
+| csdac9_seg | 256.45 | 43.98 | not extracted | clean | 1 device, 3 ports | pass |
+| csdac9_slice | 663.18 | 86.21 | not extracted | clean | 7 devices, 7 ports | pass |
+| csdac9_bias | 3676.3 | 420.2 | not extracted | clean | 9 devices, 5 ports | pass |
+| csdac9_array | 18600 | 3553 | 8428 | clean | 48 devices, 11 ports | pass |
+| csdac9 | 36579 | 4883 | 11881 | clean | 113 devices, 13 ports | pass |
 
-DRC is the kit's KLayout deck and Magic's full rules. LVS compares sizes and pins, with the dummies dropped as shorted devices. Extraction is capacitance only so far.
+DRC is the kit's KLayout deck and Magic's full rules. LVS compares sizes and pins, with the dummies dropped as shorted devices. Extraction gives wire capacitance for every cell, and wire resistance as well for csdac9_array and csdac9.
 
 ## The rows after extraction
 
-Every row of the specification now measures the extracted csdac9. The table gives each row at its worst corner, after extraction from `signoff run signoff/csdac9.toml` on this commit, and on the schematic from the same command on commit 0a8ea59, before the layout existed.
+Every row of the specification measures the extracted csdac9, wire resistance included. The table gives each row at its worst corner from `signoff run signoff/csdac9.toml` in .ci/run on a clean clone of commit 6a069c6, pinned to 2 cores, which took 52 minutes in all. The schematic column comes from `signoff sim signoff/csdac9.toml compliance settle startup --corner tt,ss_hot,ff_cold --schematic --samples 0` and `signoff sim signoff/csdac9.toml dc --corner tt,ff_cold --schematic --samples 40` on the same netlists.
 
 | Row | After extraction | On the schematic | Limit |
 |---|---|---|---|
-| full_scale | 79.43 to 80.75 uA over 120 samples | 79.26 to 80.87 uA | 76 to 84 uA |
-| inl | 0.029 LSB (ff_cold) | 0.026 LSB (ff_cold) | 0.5 LSB |
-| dnl | 0.025 LSB (ff_cold) | 0.020 LSB (ff_cold) | 0.5 LSB |
-| unit_sigma_1 to 8, all worst at ff_cold | 0.0064, 0.0076, 0.0057, 0.0077, 0.0060, 0.0087, 0.0057, 0.0086 | 0.0079, 0.0070, 0.0070, 0.0056, 0.0077, 0.0081, 0.0090, 0.0053 | 0.01 |
-| compliance | 0.199 % (ss_hot) | 0.198 % (ss_hot) | 1 % |
-| settling | 34.4 ns (ss_hot) | 30.5 ns (ss_hot) | 200 ns |
-| startup (own, stretch) | 422.5 ns (ss_hot) | 436.6 ns (ff_cold) | 1000 ns |
-| compliance_mismatch (own, stretch) | 0.223 % (ss_hot) | 0.224 % (ss_hot) | 1 % |
+| full_scale | 79.46 to 80.78 uA over 120 samples | 79.31 to 80.82 uA over 80 samples | 76 to 84 uA |
+| inl | 0.019 LSB (ff_cold) | 0.024 LSB (ff_cold) | 0.5 LSB |
+| dnl | 0.018 LSB (ff_cold) | 0.018 LSB (ff_cold) | 0.5 LSB |
+| unit_sigma_1 to 8, all worst at ff_cold | 0.0066, 0.0061, 0.0073, 0.0073, 0.0073, 0.0064, 0.0065, 0.0072 | 0.0074, 0.0065, 0.0065, 0.0052, 0.0072, 0.0076, 0.0086, 0.0051 | 0.01 |
+| compliance, worse of OUTP and OUTN | 0.203 % (ss_hot) | 0.193 % (ss_hot) | 1 % |
+| settling | 33.9 ns (ss_hot) | 30.3 ns (ss_hot) | 200 ns |
+| startup (own) | 504.8 ns (ss_hot) | 491.8 ns (ff_cold) | 1000 ns |
+| compliance_mismatch (own) | 0.221 % (ss_hot, sample 24) | not run | 1 % |
 
-- Magic extracts each finger as its own device, so every sample draws other threshold shifts than on the schematic, and the eight unit estimates change places. They average 0.71 % after extraction against 0.72 % before.
+- M1 is sized for 0.65 % at ff_cold since commit 6a069c6, so the worst of the 24 unit estimates fell from 0.0087 to 0.0073 after extraction.
+- startup and compliance_mismatch are binding rows now, and both hold with wire resistance.
+- Magic extracts each finger as its own device, so every sample draws other threshold shifts than on the schematic, and the eight unit estimates change places.
 - After extraction the settle bench failed at first with "the output has not settled". The falling code edge moves OUTP by about 8 mV at tt before its input crosses half way, and the post script took the settled value at that crossing. It now takes it where the next edge's input leaves its level by 1 % of the swing (tests/test_benches.py, test_settle_ignores_the_next_edge_before_its_input_crosses). The limit and the 0.5 LSB band are unchanged.
-- The extraction is capacitance only. Wire resistance, which matters most in the array's VDD straps, comes with the extraction issue.
 
 ## Limits of this version
 
