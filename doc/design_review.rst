@@ -43,7 +43,7 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
      - The 15 dB in-band DEM target is missed on about one sample in five with first-order shaping.
      - medium
      - The row is stretch and takes the worst sample against the end-point line.
-     - Later stage, the dem bench.
+     - The dem bench (doc/dem.md): 13.5 dB worst, 20.3 dB median and 27.6 dB best over 40 extracted samples at tt, 1 of 40 below 15 dB. tests/test_dem.py, test_encoder_shapes_first_order_and_random_selection_does_not, and test_gain_spread_over_1000_draws (14 % below 15 dB in the behavioural loop). A second-order tree is a later stage.
    * - S1
      - The plan's bias stacked M5 on a replica of M1 with gate VBP, fed by a 10 uA NMOS mirror. Two equal current sources in series leave VBC to their output resistances, so 1 % of mismatch moves it by hundreds of millivolts. The compliance row has no mismatch samples, so such chips would pass every row.
      - high
