@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds) build/gds/csdac9.gds
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
 
-.PHONY: all install sizing schematic layout check-layout encoder test signoff clean
+.PHONY: all install sizing schematic layout check-layout encoder test signoff crossings datasheet clean
 
 all: $(SPICE) $(GDS)
 
@@ -58,6 +58,24 @@ test: all check-layout encoder
 # SIGNOFF
 signoff: all
 	signoff run signoff/csdac9.toml
+
+# CROSSINGS
+# Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance
+# over 40 samples at the two that leave the output the least room.
+CROSSINGS = $(shell $(PYTHON) doc/crossings.py --names)
+crossings: all
+	signoff sim signoff/csdac9_crossings.toml dc compliance settle startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim signoff/csdac9_crossings.toml compliance --corner ss_cold,ff_hot_low --samples 40 --out build/crossings/mismatch
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings_values.csv
+
+# DATASHEET
+# From the last signoff run in build/signoff/csdac9 and its own runs for the curves.
+datasheet: all
+	signoff sim signoff/csdac9.toml dc --corner tt,ss_hot,ff_cold --out build/datasheet/dc
+	signoff sim signoff/csdac9.toml compliance --corner ss_hot --samples 0 --out build/datasheet/compliance
+	signoff sim signoff/csdac9.toml settle --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/settle
+	signoff sim signoff/csdac9.toml startup --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/startup
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

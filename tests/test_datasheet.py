@@ -1,0 +1,232 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests/fixtures/datasheet"
+CASES = ROOT / "tests/cases/datasheet"
+CONFIG = ROOT / "signoff/csdac9.toml"
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc/datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+@pytest.fixture
+def signoff(tmp_path):
+    """A copy of the sign-off results of 6a069c6 that a test may damage."""
+    folder = tmp_path / "signoff"
+    (folder / "spec").mkdir(parents=True)
+    for name in ("spec/values.csv", "spec/table.md", "report.json"):
+        shutil.copyfile(FIXTURE / name, folder / name)
+    return folder
+
+
+def run(tmp_path, signoff, *extra):
+    output, images = tmp_path / "out/datasheet.md", tmp_path / "out/img"
+    code = datasheet.main(["--config", str(CONFIG), "--signoff", str(signoff), "--sims", str(tmp_path / "no_sims"),
+                           "--crossings", str(tmp_path / "no_crossings.csv"), "--output", str(output),
+                           "--images", str(images), *extra])
+    return code, output, images
+
+
+def rows():
+    return datasheet.spec_rows(datasheet.load_config(CONFIG))
+
+
+def read(signoff):
+    every = rows()
+    values = datasheet.read_values(signoff / "spec/values.csv", every)
+    return datasheet.results(every, values, datasheet.read_status(signoff / "spec/table.md"))
+
+
+def drop_lines(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith(start)))
+
+
+def value(where, number):
+    return datasheet.Value("row", where, number, "")
+
+
+# FAILING INPUTS
+
+def test_missing_values_fail_and_write_nothing(tmp_path, signoff, capsys):
+    (signoff / "spec/values.csv").unlink()
+    code, output, images = run(tmp_path, signoff)
+    assert code == 1
+    assert "values.csv is missing" in capsys.readouterr().err
+    assert not output.exists() and not images.exists()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: "", "is empty"),
+    (lambda text: text.replace("row,where,value,unit", "row;where;value;unit", 1), "starts with"),
+    (lambda text: text.replace("79.8554", "79.8554x", 1), "is not a number"),
+    (lambda text: text.replace("79.8554,uA,layout", "79.8554,uA", 1), "columns, not 5"),
+    (lambda text: text.replace("79.8554", "nan", 1), "is not finite"),
+])
+def test_garbled_values_fail_and_write_nothing(tmp_path, signoff, capsys, damage, message):
+    path = signoff / "spec/values.csv"
+    path.write_text(damage(path.read_text()))
+    code, output, images = run(tmp_path, signoff)
+    assert code == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists() and not images.exists()
+
+
+def test_row_without_value_fails(tmp_path, signoff, capsys):
+    drop_lines(signoff / "spec/values.csv", "settling,")
+    code, output, _ = run(tmp_path, signoff)
+    assert code == 1
+    assert "holds no value of row settling" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_unit_it_cannot_read_fails(tmp_path, signoff, capsys):
+    path = signoff / "spec/values.csv"
+    path.write_text(path.read_text().replace("settling,tt,33.3444,ns", "settling,tt,0.0333444,us"))
+    code, output, _ = run(tmp_path, signoff)
+    assert code == 1
+    assert "row settling is given in 'us'" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_limit_in_unit_it_cannot_read_fails():
+    config = {"spec": [{"name": "gain", "figure": "ac.gain", "min": 50, "unit": "dB(A)"}]}
+    with pytest.raises(datasheet.DatasheetError, match="can't read"):
+        datasheet.spec_rows(config)
+
+
+def test_values_and_table_that_disagree_fail(tmp_path, signoff, capsys):
+    path = signoff / "spec/values.csv"
+    path.write_text(path.read_text().replace("settling,ss_hot,33.901,ns", "settling,ss_hot,30.901,ns"))
+    code, output, _ = run(tmp_path, signoff)
+    assert code == 1
+    assert "row settling: values.csv gives the worst as 33.3444 at tt" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_report_fails(tmp_path, signoff, capsys):
+    (signoff / "report.json").unlink()
+    code, output, _ = run(tmp_path, signoff)
+    assert code == 1
+    assert "report.json is missing" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_sims_fail(tmp_path, signoff, capsys):
+    code, output, _ = run(tmp_path, signoff)
+    assert code == 1
+    assert "holds no run tt_sample_1" in capsys.readouterr().err
+    assert not output.exists()
+
+
+# MARGINS
+
+@pytest.mark.parametrize("number, minimum, maximum, expected", [
+    (199.9, None, 200.0, 0.05),
+    (200.1, None, 200.0, -0.05),
+    (15.03, 15.0, None, 0.2),
+    (14.97, 15.0, None, -0.2),
+    (83.916, 76.0, 84.0, 0.1),
+    (84.084, 76.0, 84.0, -0.1),
+    (76.076, 76.0, 84.0, 0.1),
+    (75.924, 76.0, 84.0, -0.1),
+])
+def test_margin_just_inside_and_just_past_each_limit(number, minimum, maximum, expected):
+    assert datasheet.margin(number, minimum, maximum) == pytest.approx(expected)
+
+
+def test_margin_of_a_row_without_limit_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.margin(1.0)
+
+
+@pytest.mark.parametrize("values", [
+    [value("tt", 30.0), value("ss_hot", 34.0)],
+    [value("ss_hot", 34.0), value("tt", 30.0)],
+])
+def test_worst_of_a_max_row_in_both_orders(values):
+    assert datasheet.worst(values, maximum=200.0).corner == "ss_hot"
+
+
+@pytest.mark.parametrize("values", [
+    [value("tt", 20.0), value("ff_cold sample 3", 16.0)],
+    [value("ff_cold sample 3", 16.0), value("tt", 20.0)],
+])
+def test_worst_of_a_min_row_in_both_orders(values):
+    pick = datasheet.worst(values, minimum=15.0)
+    assert (pick.corner, pick.sample) == ("ff_cold", "3")
+
+
+@pytest.mark.parametrize("values", [
+    [value("tt", 77.0), value("ff_cold", 82.5)],
+    [value("ff_cold", 82.5), value("tt", 77.0)],
+])
+def test_worst_of_a_two_sided_row_is_nearest_its_limit(values):
+    assert datasheet.worst(values, 76.0, 84.0).corner == "tt"
+
+
+def test_sign_off_rows_of_6a069c6(signoff):
+    found = {result.row.name: result for result in read(signoff)}
+    assert (found["full_scale"].worst.where, found["full_scale"].margin) == ("ff_cold sample 27", pytest.approx(
+        (84.0 - 80.7774) / 84.0 * 100))
+    assert found["compliance_mismatch"].worst.where == "ss_hot sample 24"
+    assert found["unit_sigma_3"].worst.corner == "ff_cold"
+    assert found["dem_gain"].worst is None and found["dem_gain"].row.stretch
+
+
+def test_stretch_row_is_printed_and_marked(signoff):
+    table = datasheet.spec_table(read(signoff))
+    assert "| dem_gain (stretch) | at least 15 | dB |" in table
+    assert "not measured, stretch" in table
+
+
+# CROSSINGS
+
+def test_crossings_not_run_say_so_and_draw_nothing(tmp_path):
+    path = tmp_path / "crossings_values.csv"
+    assert datasheet.read_crossings(path, rows()) is None
+    text, drawn = datasheet.crossing_section(None, rows(), path, tmp_path / "crossings.png", "img/crossings.png", "")
+    assert "have not been run" in text and drawn is None
+    assert not (tmp_path / "crossings.png").exists()
+
+
+def test_crossing_in_a_unit_it_cannot_read_fails():
+    with pytest.raises(datasheet.DatasheetError, match="row settling is given in 'us'"):
+        datasheet.read_crossings(CASES / "crossings_bad_unit.csv", rows())
+
+
+def test_crossings_plot_their_margins(tmp_path):
+    crossings = datasheet.read_crossings(CASES / "crossings_values.csv", rows())
+    text, drawn = datasheet.crossing_section(crossings, rows(), "crossings_values.csv", tmp_path / "crossings.png",
+                                             "img/crossings.png", "test")
+    assert drawn["compliance"]["ff_hot_low"] == pytest.approx(48.0)
+    assert drawn["full_scale"]["ss_cold"] == pytest.approx((79.2 - 76.0) / 76.0 * 100)
+    assert "| settling | at most 200 | ns | ss_cold | 41.5 | 79.2 |" in text
+    assert (tmp_path / "crossings.png").stat().st_size > 0
+
+
+# PLOTTED CURVES
+
+def test_static_plot_draws_the_sign_off_inl_and_dnl(tmp_path, signoff):
+    curves = datasheet.static_curves(FIXTURE / "dc", 40)
+    drawn = datasheet.plot_static(curves, tmp_path / "static.png", "test")
+    values = datasheet.read_values(signoff / "spec/values.csv", rows())
+    for corner in datasheet.CORNERS:
+        for name in ("inl", "dnl"):
+            assert datasheet.largest(drawn[corner][f"{name}_lsb"]) == pytest.approx(
+                datasheet.at_corner(values[name], corner), rel=1e-5)
+        assert max(drawn[corner]["transfer_ua"]["high"]) == pytest.approx(
+            datasheet.at_corner(values["full_scale"], corner), rel=1e-5)
+    assert (tmp_path / "static.png").stat().st_size < datasheet.LARGEST_IMAGE
+
+
+def test_static_curves_need_every_sample(tmp_path):
+    shutil.copytree(FIXTURE / "dc", tmp_path / "dc")
+    shutil.rmtree(tmp_path / "dc/ss_hot_sample_7")
+    with pytest.raises(datasheet.DatasheetError, match="ss_hot_sample_7"):
+        datasheet.static_curves(tmp_path / "dc", 40)

@@ -2,6 +2,8 @@
 
 cusplace is a Python library of matched-layout primitives for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5), drawn with klayout.db. It draws transistors, taps, guard rings and common-centroid unit arrays by its own code and joins them with its own router, and each primitive returns a klayout.db cell with a record of its devices, nets and pins. The first block built with it is csdac9, a 9-level current-steering DAC with eight cascoded PMOS unit cells of 10 uA at 3.3 V.
 
+doc/datasheet.md, written by `make datasheet` from the last sign-off run and its own simulations, gives csdac9's ports, supply, specification with margins, curves, layout and areas for those who use the block. doc/crossings.md gives csdac9 at the crossings of the specification's ranges.
+
 ## Build and test
 
 Two commands do all the set-up on a fresh machine. Each installs the Python packages it needs (numpy, klayout and pytest, with `pip install -e .`), so nothing else is run first.
@@ -11,6 +13,8 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make` | sizes csdac9 from kit operating points, writes every netlist to build/spice/ and every layout to build/gds/, and prints the areas, the array's gate-area efficiency and the time the layout took |
 | `make check-layout` | checks the drawn csdac9 array in build/gds/csdac9.gds: common centroid, dummies and guard rings |
 | `make encoder` | runs the DEM encoder's testbench under Icarus on every code sequence in tests/cases/encoder and checks each trace against equations (4), (6) and (13) |
+| `make crossings` | runs every bench once at the six crossings of signoff/csdac9_crossings.toml, and compliance over 40 samples at two of them, outside CI |
+| `make datasheet` | writes doc/datasheet.md and doc/img/ from the last sign-off run and its own `signoff sim` runs |
 | `make test` | builds as `make` does, runs `make check-layout` and `make encoder`, then runs the tests with pytest |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built |
 
