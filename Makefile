@@ -6,10 +6,13 @@ CELLS := csdac9_seg csdac9_slice csdac9_bias csdac9_array
 GDS := $(CELLS:%=build/gds/%.gds) build/gds/csdac9.gds
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
+PRIMITIVE_CELLS := mirror_p4 diffpair_n mirror_p4_cascode diffpair_n_tail
+PRIMITIVE_VIEWS := $(PRIMITIVE_CELLS:%=build/gds/%.gds) $(PRIMITIVE_CELLS:%=build/spice/%.spice)
 
-.PHONY: all install sizing schematic layout check-layout encoder test signoff crossings datasheet clean
+.PHONY: all install sizing schematic layout primitives check-layout encoder test signoff signoff-primitives \
+	crossings datasheet clean
 
-all: $(SPICE) $(GDS)
+all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS)
 
 # INSTALL
 install: build/.installed
@@ -32,6 +35,14 @@ $(SPICE) &: build/sizing.json blocks/csdac9/schematic.py cusplace/netlist.py
 layout: $(GDS)
 $(GDS) &: build/sizing.json blocks/csdac9/layout.py $(LIBRARY)
 	$(PYTHON) -m blocks.csdac9.layout
+
+# PRIMITIVE TEST CELLS
+# Layout and schematic of each test cell come from one record of the primitive that draws it.
+primitives: $(PRIMITIVE_VIEWS)
+build/primitives/sizing.json: build/.installed blocks/primitives/sizing.py blocks/csdac9/sizing.py
+	$(PYTHON) -m blocks.primitives.sizing
+$(PRIMITIVE_VIEWS) &: build/primitives/sizing.json blocks/primitives/cells.py $(LIBRARY)
+	$(PYTHON) -m blocks.primitives.cells
 
 # LAYOUT CHECK
 check-layout: build/gds/csdac9.gds
@@ -58,6 +69,8 @@ test: all check-layout encoder
 # SIGNOFF
 signoff: all
 	signoff run signoff/csdac9.toml
+signoff-primitives: all
+	signoff run signoff/primitives.toml
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance

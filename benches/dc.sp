@@ -1,9 +1,9 @@
-* csdac9 dc transfer, thermometer code 0 to 8
+* csdac9 static transfer, thermometer code 0 to 8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/spice/csdac9.spice
 .param vdd=3.3
 * KLU factors the extracted netlist with its wire resistors several times faster than the default solver.
-.option klu
+.option klu method=gear
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,23 +12,40 @@ voutp outp 0 1.5
 voutn outn 0 1.5
 
 * CODE
-* The code is swept as a voltage, and input k goes high once the code passes k - 0.5.
-vcode code 0 0
-bd1 d1 0 v = v(code) > 0.5 ? {vdd} : 0
-bd2 d2 0 v = v(code) > 1.5 ? {vdd} : 0
-bd3 d3 0 v = v(code) > 2.5 ? {vdd} : 0
-bd4 d4 0 v = v(code) > 3.5 ? {vdd} : 0
-bd5 d5 0 v = v(code) > 4.5 ? {vdd} : 0
-bd6 d6 0 v = v(code) > 5.5 ? {vdd} : 0
-bd7 d7 0 v = v(code) > 6.5 ? {vdd} : 0
-bd8 d8 0 v = v(code) > 7.5 ? {vdd} : 0
+* The code steps up by one every 0.5 us in one transient, and I(OUTP) is read 0.45 us into each
+* step. Steps of 1 us give the same currents within 0.1 nA on the extracted netlist at tt. A DC
+* sweep of the code fails to converge at some steps on the extracted netlist, and its fallback
+* leaves the operating point short of equilibrium.
+vd1 d1 0 pwl(0 0 500n 0 501n {vdd})
+vd2 d2 0 pwl(0 0 1000n 0 1001n {vdd})
+vd3 d3 0 pwl(0 0 1500n 0 1501n {vdd})
+vd4 d4 0 pwl(0 0 2000n 0 2001n {vdd})
+vd5 d5 0 pwl(0 0 2500n 0 2501n {vdd})
+vd6 d6 0 pwl(0 0 3000n 0 3001n {vdd})
+vd7 d7 0 pwl(0 0 3500n 0 3501n {vdd})
+vd8 d8 0 pwl(0 0 4000n 0 4001n {vdd})
 
 xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 
 .control
-dc vcode 0 8 1
+tran 10n 4.45u 0 50n
+* Code k is read at 0.45 us + k 0.5 us, point 45 + 50 k of the 10 ns grid.
+linearize i(voutp)
+let current = i(voutp)
+let outp0 = current[45]
+let outp1 = current[95]
+let outp2 = current[145]
+let outp3 = current[195]
+let outp4 = current[245]
+let outp5 = current[295]
+let outp6 = current[345]
+let outp7 = current[395]
+let outp8 = current[445]
+compose code values 0 1 2 3 4 5 6 7 8
+compose outp values outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8
+setscale code
 set wr_singlescale
 set wr_vecnames
-wrdata dc_outp.txt i(voutp)
+wrdata dc_outp.txt outp
 .endc
 .end

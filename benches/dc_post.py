@@ -8,7 +8,7 @@ FILE_NAME = "dc_outp.txt"
 
 def read_currents(path):
     """I(OUTP) in A for codes 0 to 8 from the deck's wrdata file."""
-    blocks = read_blocks(path, ["v-sweep", "i(voutp)"])
+    blocks = read_blocks(path, ["code", "outp"])
     if len(blocks) != 1:
         raise BenchError(f"{path} holds {len(blocks)} sweeps, not 1")
     rows = blocks[0]

@@ -11,32 +11,24 @@ import dc_post  # noqa: E402
 from cusplace.dem.loop import LoopError, inband_gain_db  # noqa: E402
 from wrdata import BenchError  # noqa: E402
 
-# The eight unit currents of the sample, measured as the dc bench measures them.
-DECK = """* csdac9 unit currents for the DEM loop
-.include {header}
-.include {netlist}
-.option klu
+# The eight unit currents of the sample, from the dc bench's own deck on signoff's header and netlist.
+DC_DECK = ROOT / "benches" / "dc.sp"
 
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-iref iref vss 40u
-voutp outp 0 1.5
-voutn outn 0 1.5
 
-* CODE
-vcode code 0 0
-{inputs}
-
-xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
-
-.control
-dc vcode 0 8 1
-set wr_singlescale
-set wr_vecnames
-wrdata {currents} i(voutp)
-.endc
-.end
-"""
+def unit_deck(header, netlist):
+    """benches/dc.sp with the sample's models, parameters and extracted csdac9 in place of its own."""
+    lines = []
+    for line in DC_DECK.read_text().splitlines():
+        if line.startswith(".lib "):
+            line = f".include {header}"
+        elif line.startswith(".include "):
+            line = f".include {netlist}"
+        elif line.startswith(".param vdd"):
+            continue
+        lines.append(line)
+    if not any(line.startswith("wrdata") for line in lines):
+        raise BenchError(f"{DC_DECK} writes no currents")
+    return "\n".join(lines) + "\n"
 
 
 def environment(name):
@@ -48,9 +40,7 @@ def environment(name):
 
 def simulate(folder):
     """Runs the unit-current deck in folder and returns the path of its wrdata file."""
-    inputs = "\n".join(f"bd{unit} d{unit} 0 v = v(code) > {unit - 0.5} ? {{vdd}} : 0" for unit in range(1, 9))
-    deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       inputs=inputs, currents=dc_post.FILE_NAME)
+    deck = unit_deck(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     (folder / "units.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", "units.sp"], cwd=folder, capture_output=True, text=True,

@@ -4,7 +4,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from cusplace import device
-from cusplace.primitive import LayoutError
+from cusplace.primitive import Device, LayoutError, Primitive
 from cusplace.route import box_nm
 from cusplace.rows import ring_around
 
@@ -176,6 +176,28 @@ def place(units, rows, columns, dummy_ring=True, passes=PASSES):
                      dummies)
 
 
+def pattern(rows, dummy_ring=True):
+    """A placement given as rows of unit names, bottom row first, for layouts with a pattern of their own."""
+    if not isinstance(rows, (list, tuple)) or not rows or not all(isinstance(row, (list, tuple)) and row for row in rows):
+        raise LayoutError(f"rows must be a non-empty list of non-empty rows of unit names, got {rows!r}")
+    columns = len(rows[0])
+    if any(len(row) != columns for row in rows):
+        raise LayoutError(f"rows of {', '.join(str(len(row)) for row in rows)} names: every row needs {columns}")
+    names = list(dict.fromkeys(name for row in rows for name in row))
+    if not all(isinstance(name, str) and name for name in names):
+        raise LayoutError(f"unit names must be non-empty strings, got {names!r}")
+    if not isinstance(dummy_ring, bool):
+        raise LayoutError(f"dummy_ring must be True or False, got {dummy_ring!r}")
+    margin = 1 if dummy_ring else 0
+    grid_rows, grid_columns = len(rows) + 2 * margin, columns + 2 * margin
+    segments = tuple((name, row + margin, column + margin) for name in names
+                     for row, line in enumerate(rows) for column, owner in enumerate(line) if owner == name)
+    taken = {(row, column) for _, row, column in segments}
+    dummies = tuple((row, column) for row in range(grid_rows) for column in range(grid_columns)
+                    if (row, column) not in taken)
+    return Placement(len(rows), columns, dummy_ring, grid_rows, grid_columns, tuple(names), segments, dummies)
+
+
 class Search:
     """Mirror pairs of the core handed between groups, the leftover dummies being the last group.
 
@@ -310,25 +332,34 @@ class Array:
     frame: dict
 
 
-def draw(canvas, placement, size, drains, gate, supply, substrate, name):
-    """The placement as bare devices in one n-tap ring and a p-tap ring, wired on canvas.
+def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=None, sources=None,
+         source_lanes=False):
+    """The placement as bare devices in a tap ring on supply (and, for a pfet array, a p-tap ring on substrate).
 
-    size gives model, w, l and fingers of one segment. drains maps each unit to its drain net.
-    Every unit gets a met3 lane over every active column and a met2 track below the rings, all of
-    one length, so that the units see the same wiring. The gate net leaves on met3 lanes beside
-    the dummy columns, and the supply comes in from a met2 bus above the rings on straps between
-    the active columns.
+    size gives model, w, l and fingers of one segment. drains maps each unit to its drain net, and gates and
+    sources map a unit to its gate and source net where these are not gate and supply. Dummies tie every
+    terminal to supply. Every net that a segment reaches by a lane gets a met3 lane over every active column
+    and a met2 track below the rings, all of one length, so that the units see the same wiring. One gate net
+    for all units leaves on met3 lanes beside the dummy columns. A row whose segments share a source net joins
+    them with met1 bands, and a row that mixes source nets gives each segment a source lane instead, as does
+    every row off the supply with source_lanes. Bands on supply are tied to the ring, bands on another source
+    net come out on met2 straps to a bus above the rings.
     """
     tech = canvas.tech
-    check_drawing(placement, size, drains, gate, supply, substrate, tech)
     units = list(placement.units)
+    gates = {unit: (gates or {}).get(unit, gate) for unit in units}
+    sources = {unit: (sources or {}).get(unit, supply) for unit in units}
+    check_drawing(placement, size, drains, gates, sources, supply, substrate, tech)
+    polarity = tech.device(size["model"]).polarity
+    well_tap = "ntap" if polarity == "p" else "ptap"
+    one_gate = len(set(gates.values())) == 1
 
     # DEVICES
     cells = {}
     for unit in units:
         cells[unit] = device.mos(canvas.layout, size["model"], size["w"], size["l"], size["fingers"],
                                  name=f"{name}_{unit}", tech=tech,
-                                 nets={"d": drains[unit], "g": gate, "s": supply, "b": supply})
+                                 nets={"d": drains[unit], "g": gates[unit], "s": sources[unit], "b": supply})
     dummy = device.mos(canvas.layout, size["model"], size["w"], size["l"], size["fingers"],
                        name=f"{name}_dummy", tech=tech, nets={"d": supply, "g": supply, "s": supply, "b": supply})
     frame = dummy.frame
@@ -339,23 +370,70 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
     if len(strips) < 2 or strips[-1].right < diff.right - diff.width() // 4:
         raise LayoutError("array segments need an even number of fingers, so that both outer columns are sources")
 
+    # SOURCE NET OF EACH ROW
+    # None marks a row that mixes source nets, whose segments take lanes for their sources.
+    active_rows = range(1, placement.grid_rows - 1)
+
+    def source_at(row, column):
+        unit = placement.at(row, column)
+        return supply if unit is None else sources[unit]
+
+    row_source = {row: supply for row in range(placement.grid_rows)}
+    for row in active_rows:
+        found = {sources[unit] for unit, segment_row, _ in placement.segments if segment_row == row}
+        row_source[row] = found.pop() if len(found) == 1 else None
+    if source_lanes:
+        row_source = {row: net if net == supply else None for row, net in row_source.items()}
+    strap_nets = {net for net in row_source.values() if net not in (None, supply)}
+    if len(strap_nets) > 1:
+        raise LayoutError(f"rows on source nets {', '.join(sorted(strap_nets))}: at most one source net "
+                          "other than the supply can come out on the straps")
+    strap_net = strap_nets.pop() if strap_nets else supply
+    lane_rows = [row for row in active_rows if row_source[row] is None]
+
+    # LANE NETS
+    lane_nets = [drains[unit] for unit in units]
+    if not one_gate:
+        lane_nets += [gates[unit] for unit in units]
+    lane_nets += [sources[unit] for unit, row, _ in placement.segments if row in lane_rows]
+    lane_nets = list(dict.fromkeys(lane_nets))
+
     # PITCHES
     pad1 = tech.via_pad("met1")
+    half2 = tech.via_pad("met2") // 2
     inset = strips[0].left - diff.left
     tap = tech.tap_width()
-    gap = tech.snap_up(max(2 * (pad1 // 2 + tech.spacing("met1") - inset), tap + 2 * tech.rule_nm("difftap.15b")))
+    to_tap = tech.rule_nm("difftap.15b")
+    if polarity == "n":
+        # The hvntm around each nfet keeps the minimum hvntm space across the p-tap column between them.
+        to_tap = max(to_tap, tech.rule_nm("hvntm.3") + -(-(tech.rule_nm("hvntm.2") - tap) // 2))
+    gap = tech.snap_up(max(2 * (pad1 // 2 + tech.spacing("met1") - inset), tap + 2 * to_tap))
     pitch_x = diff.width() + gap
     cell_box = dummy.cell.bbox()
     poly = db.Region(dummy.cell.shapes(canvas.layout.layer(*tech.layer("poly")))).bbox()
-    pitch_y = tech.snap_up(max(poly.height() + tech.rule_nm("poly.2"),
-                               gate_rail.top - source_rail.bottom + tech.spacing("met1"),
-                               diff.height() + tech.rule_nm("difftap.15a")))
-    lanes = len(units)
+    pitch_y = max(poly.height() + tech.rule_nm("poly.2"),
+                  gate_rail.top - source_rail.bottom + tech.spacing("met1"),
+                  diff.height() + tech.rule_nm("difftap.15a"))
+    if polarity == "n":
+        pitch_y = max(pitch_y, diff.height() + 2 * tech.rule_nm("hvntm.3") + tech.rule_nm("hvntm.2"))
+    drain_y = frame["drain_via_y"]
+    stack_ys = [drain_y]
+    if not one_gate:
+        stack_ys.append(gate_rail.center().y)
+    if lane_rows:
+        stack_ys.append(source_rail.center().y)
+    stack_ys.sort()
+    clear2 = 2 * half2 + tech.spacing("met2")
+    if any(upper - lower < clear2 for lower, upper in zip(stack_ys, stack_ys[1:])):
+        raise LayoutError(f"a segment {diff.height() / 1000:g} um tall has no room for its gate, drain and source "
+                          "vias one above the other: widen the fingers")
+    pitch_y = tech.snap_up(max(pitch_y, stack_ys[-1] - stack_ys[0] + clear2))
+    lanes = len(lane_nets)
     lane_pitch = tech.lane_pitch()
     bundle = (lanes - 1) * lane_pitch // 2 + tech.via_pad("met3") // 2
     strap_half = min(1200, diff.width() // 2 + gap // 2 - bundle - tech.spacing("met2"))
     if strap_half < 300:
-        raise LayoutError(f"{lanes} unit lanes do not fit over a segment {diff.width() / 1000:g} um wide "
+        raise LayoutError(f"{lanes} lanes do not fit over a segment {diff.width() / 1000:g} um wide "
                           "with room for the supply straps")
 
     def origin(row, column):
@@ -367,41 +445,44 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
             unit = placement.at(row, column)
             canvas.place(cells[unit] if unit is not None else dummy, *origin(row, column))
     first, last = 1, placement.grid_columns - 2
-    active_rows = range(1, placement.grid_rows - 1)
     centre = diff.width() // 2
 
     def boundary(column):
         """x of the middle of the gap right of a column."""
         return column * pitch_x + diff.width() + gap // 2
 
-    # SUPPLY BANDS AND ROWS
-    # Between neighbours the facing source strips and the gap become one met1 band on the supply.
+    # SOURCE BANDS
+    # Between neighbours on one source net the facing source strips and the gap become one met1 band.
     bands = {}
     for row in range(placement.grid_rows):
         x0, y0 = origin(row, 0)
         for column in range(placement.grid_columns - 1):
+            net = source_at(row, column)
+            if net != source_at(row, column + 1):
+                continue
             left = x0 + column * pitch_x + strips[-1].left
             right = x0 + (column + 1) * pitch_x + strips[0].right
             band = db.Box(left, y0 + source_rail.bottom, right, y0 + min(strips[0].top, strips[-1].top))
-            canvas.wire(supply, "met1", band)
-            bands[(row, column)] = band
+            canvas.wire(net, "met1", band)
+            bands[(row, column)] = (net, band)
 
     # WELL TAPS
-    # An n-tap column in every gap keeps each device within the latch-up distance of a tap, and
-    # its contacts rise into the supply band above it.
+    # A tap column in every gap keeps each device within the latch-up distance of a tap, and its contacts rise
+    # into the bands above it that are on the supply.
     r = tech.rule_nm
     licon = tech.contact_size("licon1")
     mcon = tech.contact_size("mcon")
-    clearance = tech.ring_clearance("ntap")
+    clearance = tech.ring_clearance(well_tap)
     ring_hole = db.Box(cell_box.left - clearance, cell_box.bottom - clearance,
                        origin(0, placement.grid_columns - 1)[0] + cell_box.right + clearance,
                        origin(placement.grid_rows - 1, 0)[1] + cell_box.top + clearance)
-    keep_off = 2 * r("nsd.5b") + r("nsd.1")
+    implant, grow = ("nsdm", r("nsd.5b")) if well_tap == "ntap" else ("psdm", r("psd.5b"))
+    keep_off = 2 * grow + (r("nsd.1") if well_tap == "ntap" else r("psd.1"))
     for column in range(placement.grid_columns - 1):
         x = boundary(column)
         body = db.Box(x - tap // 2, ring_hole.bottom + keep_off, x + tap // 2, ring_hole.top - keep_off)
         canvas.shape("tap", body)
-        canvas.shape("nsdm", body.enlarged(r("nsd.5b"), r("nsd.5b")))
+        canvas.shape(implant, body.enlarged(grow, grow))
         ys = tech.cut_positions(body.bottom + r("licon.7"), body.top - r("licon.7"), "licon1")
         xs = tech.cut_positions(body.left + r("licon.5c"), body.right - r("licon.5c"), "licon1")
         for cut_x in xs:
@@ -410,7 +491,9 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
         li = db.Box(xs[0], ys[0] - r("li.5"), xs[-1] + licon, ys[-1] + licon + r("li.5"))
         canvas.shape("li1", li)
         for row in range(placement.grid_rows):
-            band = bands[(row, column)]
+            net, band = bands.get((row, column), (None, None))
+            if net != supply:
+                continue
             low, high = max(band.bottom + r("m1.5"), li.bottom), min(band.top - r("m1.5"), li.top)
             for cut_y in tech.cut_positions(low, high, "mcon"):
                 for cut_x in tech.cut_positions(xs[0], xs[-1] + licon, "mcon"):
@@ -419,8 +502,8 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
     # GATE LINES AND LANES
     half3 = tech.via_pad("met3") // 2
     gate_y = {row: origin(row, 0)[1] + gate_rail.center().y for row in active_rows}
-    gate_x = [boundary(first - 1), boundary(last)]
-    for row in active_rows:
+    gate_x = [boundary(first - 1), boundary(last)] if one_gate else []
+    for row in active_rows if one_gate else ():
         y = origin(row, 0)[1]
         canvas.wire(gate, "met1", db.Box(gate_x[0] - pad1 // 2, y + gate_rail.bottom,
                                          gate_x[1] + pad1 // 2, y + gate_rail.top), gate_x[1] - gate_x[0])
@@ -430,35 +513,43 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
             canvas.stack(x, gate_y[row], "met2", "met3", gate)
     lane_x = {}
     for column in range(first, last + 1):
-        for index, unit in enumerate(units):
+        for index, net in enumerate(lane_nets):
             offset = (2 * index - (lanes - 1)) * lane_pitch // 2
-            lane_x[(column, unit)] = column * pitch_x + centre + offset
+            lane_x[(column, net)] = column * pitch_x + centre + offset
 
-    # DRAINS
+    # SEGMENT TERMINALS
     # Every drain bar is widened over the whole lane bundle, so that each segment has the same met2.
-    half2 = tech.via_pad("met2") // 2
-    drain_y = frame["drain_via_y"]
     for unit, row, column in placement.segments:
         x0, y0 = origin(row, column)
         bar = db.Box(x0 + centre - bundle, y0 + drain_y - half2, x0 + centre + bundle, y0 + drain_y + half2)
         canvas.wire(drains[unit], "met2", bar)
-        canvas.stack(lane_x[(column, unit)], y0 + drain_y, "met2", "met3", drains[unit])
+        canvas.stack(lane_x[(column, drains[unit])], y0 + drain_y, "met2", "met3", drains[unit])
+        terminals = [] if one_gate else [(gates[unit], gate_rail)]
+        if row in lane_rows:
+            terminals.append((sources[unit], source_rail))
+        for net, rail in terminals:
+            x, y = lane_x[(column, net)], y0 + rail.center().y
+            canvas.cut("via", x, y, net)
+            canvas.stack(x, y, "met2", "met3", net)
 
     # RINGS
     inner = db.Box()
     for row in (0, placement.grid_rows - 1):
         for column in (0, placement.grid_columns - 1):
             inner += cell_box.moved(db.Vector(*origin(row, column)))
-    n_outer, n_sides = ring_around(canvas, "ntap", supply, inner)
+    n_outer, n_sides = ring_around(canvas, well_tap, supply, inner)
     if inner.enlarged(clearance, clearance) != ring_hole:
-        raise LayoutError("internal: the n-tap ring's hole is not where the tap columns expect it")
-    p_outer, p_sides = ring_around(canvas, "ptap", substrate, n_outer,
-                                   spacing=max(tech.ring_clearance("ptap"), tech.rule_nm("difftap.20")))
+        raise LayoutError("internal: the tap ring's hole is not where the array expects it")
+    if polarity == "p":
+        p_outer, p_sides = ring_around(canvas, "ptap", substrate, n_outer,
+                                       spacing=max(tech.ring_clearance("ptap"), tech.rule_nm("difftap.20")))
+    else:
+        p_outer, p_sides = n_outer, []
     # The level above joins the rings, and a labelled port with no device on it would not match.
     for side in p_sides:
         canvas.pin(substrate, "met1", side, label=False)
-    for side in n_sides:
-        canvas.pin(supply, "met1", side, label=False)
+    for index, side in enumerate(n_sides):
+        canvas.pin(supply, "met1", side, label=strap_net != supply and index == 0)
     for row in range(placement.grid_rows):
         y = origin(row, 0)[1]
         canvas.wire(supply, "met1", db.Box(ring_hole.left, y + source_rail.bottom,
@@ -467,36 +558,39 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
         canvas.wire(supply, "met1", db.Box(right + strips[-1].left, y + source_rail.bottom,
                                            ring_hole.right, y + source_rail.top))
 
-    # SUPPLY STRAPS AND BUS
+    # SOURCE STRAPS AND BUS
     bus_bottom = p_outer.top + tech.spacing("met2")
     bus = db.Box(boundary(first) - strap_half, bus_bottom, boundary(last - 1) + strap_half, bus_bottom + 2 * strap_half)
-    canvas.wire(supply, "met2", bus)
-    canvas.pin(supply, "met2", bus)
+    canvas.wire(strap_net, "met2", bus)
+    canvas.pin(strap_net, "met2", bus)
     ring_top = db.Box(ring_hole.left, ring_hole.top, ring_hole.right, ring_hole.top + tech.tap_width())
     for column in range(first, last):
         x = boundary(column)
-        strap = db.Box(x - strap_half, bands[(0, column)].bottom, x + strap_half, bus.bottom)
-        canvas.wire(supply, "met2", strap)
+        strap = db.Box(x - strap_half, origin(0, 0)[1] + source_rail.bottom, x + strap_half, bus.bottom)
+        canvas.wire(strap_net, "met2", strap)
         for row in range(placement.grid_rows):
-            via_array(canvas, supply, bands[(row, column)] & strap)
-        via_array(canvas, supply, ring_top & strap, (tech.rule_nm("via.5a"), tech.rule_nm("via.4a")))
+            net, band = bands.get((row, column), (None, None))
+            if net == strap_net:
+                via_array(canvas, strap_net, band & strap)
+        if strap_net == supply:
+            via_array(canvas, supply, ring_top & strap, (tech.rule_nm("via.5a"), tech.rule_nm("via.4a")))
 
     # CHANNEL
     pitch = tech.channel_pitch()
-    nets = [gate] + [drains[unit] for unit in units]
+    nets = list(dict.fromkeys(([gate] if one_gate else []) + lane_nets))
     top_track = p_outer.bottom - tech.spacing("met2") - half2
     tracks = {net: top_track - index * pitch for index, net in enumerate(nets)}
     bottom = min(tracks.values())
-    left = min(gate_x) - half3
-    right = max(gate_x) + half3
-    lane_top = max(origin(row, 0)[1] + drain_y for row in active_rows) + half3
+    left = min(lane_x.values()) - half3 if not one_gate else min(gate_x) - half3
+    right = max(lane_x.values()) + half3 if not one_gate else max(gate_x) + half3
+    lane_top = max(origin(row, 0)[1] + y for row in active_rows for y in stack_ys) + half3
     for net, y in tracks.items():
         box = db.Box(left, y - half2, right, y + half2)
         canvas.wire(net, "met2", box)
         canvas.pin(net, "met2", box)
-    for (column, unit), x in lane_x.items():
-        canvas.wire(drains[unit], "met3", db.Box(x - half3, bottom - half3, x + half3, lane_top))
-        canvas.stack(x, tracks[drains[unit]], "met2", "met3", drains[unit])
+    for (column, net), x in lane_x.items():
+        canvas.wire(net, "met3", db.Box(x - half3, bottom - half3, x + half3, lane_top))
+        canvas.stack(x, tracks[net], "met2", "met3", net)
     for x in gate_x:
         top = max(gate_y.values()) + half3
         canvas.wire(gate, "met3", db.Box(x - half3, bottom - half3, x + half3, top))
@@ -514,8 +608,32 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name):
     devices = []
     for unit, row, column in placement.segments:
         devices.append((unit, row, column, cells[unit].devices[0]))
-    frame_out = {"diff": diff, "n_ring": n_outer, "p_ring": p_outer, "bus": bus, "tracks": tracks}
+    frame_out = {"diff": diff, "n_ring": n_outer, "p_ring": p_outer, "ring": p_outer, "bus": bus, "tracks": tracks,
+                 "strap_net": strap_net}
     return Array(canvas.top, placement, canvas.pins, devices, canvas.wiring, (pitch_x, pitch_y), frame_out)
+
+
+def check_segment(tech, model, w, l, fingers, what):
+    """The polarity of a segment that an array can draw, or a LayoutError before anything is drawn."""
+    polarity = tech.device(model).polarity
+    device.check_size(tech, model, w, l, fingers)
+    if fingers % 2:
+        raise LayoutError(f"fingers = {fingers}: {what} segments need an even number of fingers, so that both "
+                          "outer columns are sources")
+    return polarity
+
+
+def primitive(canvas, result, **details):
+    """The drawn array as a primitive: one device record a segment, named by its unit and count."""
+    counts = {}
+    devices = []
+    for unit, _, _, drawn in result.devices:
+        counts[unit] = counts.get(unit, 0) + 1
+        devices.append(Device(f"{unit}_{counts[unit]}", drawn.model, drawn.w, drawn.l, drawn.fingers,
+                              dict(drawn.terminals)))
+    nets = {net for item in devices for net in item.terminals.values()}
+    frame = {"placement": result.placement, "array": result, "wiring": canvas.wiring} | details
+    return Primitive(canvas.top, devices, list(canvas.pins), nets, frame)
 
 
 def via_array(canvas, net, box, margins=None):
@@ -537,7 +655,7 @@ def via_array(canvas, net, box, margins=None):
             canvas.wiring.cut(net, "via", cut)
 
 
-def check_drawing(placement, size, drains, gate, supply, substrate, tech):
+def check_drawing(placement, size, drains, gates, sources, supply, substrate, tech):
     if not isinstance(placement, Placement):
         raise LayoutError(f"placement must come from place(), got {placement!r}")
     if not placement.ring:
@@ -549,11 +667,27 @@ def check_drawing(placement, size, drains, gate, supply, substrate, tech):
                           "gate net, so fill the core with units")
     if placement.columns < 2:
         raise LayoutError("the drawn array needs two active columns or more for its supply straps")
-    if tech.device(size["model"]).polarity != "p":
-        raise LayoutError(f"{size['model']}: only pfet arrays are drawn so far")
+    polarity = tech.device(size["model"]).polarity
+    if polarity == "n" and substrate != supply:
+        raise LayoutError(f"{size['model']}: an nfet array sits in the substrate, so its supply and substrate "
+                          f"must be one net, not {supply} and {substrate}")
+    if polarity == "p" and substrate == supply:
+        raise LayoutError(f"{size['model']}: a pfet array's well and the substrate must be two nets, not {supply}")
     missing = [unit for unit in placement.units if unit not in drains]
     if missing:
         raise LayoutError(f"no drain net for unit {', '.join(missing)}")
-    names = [drains[unit] for unit in placement.units] + [gate, supply, substrate]
-    if len(set(names)) != len(names):
-        raise LayoutError(f"the drain, gate, supply and substrate nets must all differ: {' '.join(names)}")
+    drain_nets = [drains[unit] for unit in placement.units]
+    if len(set(drain_nets)) != len(drain_nets):
+        raise LayoutError(f"each unit needs a drain net of its own: {' '.join(drain_nets)}")
+    for unit in placement.units:
+        for what, net in (("drain", drains[unit]), ("gate", gates[unit]), ("source", sources[unit])):
+            if not isinstance(net, str) or not net:
+                raise LayoutError(f"unit {unit}: the {what} net must be a name, got {net!r}")
+        taken = [net for net in (drains[unit], gates[unit]) if net in (supply, substrate)]
+        if taken:
+            raise LayoutError(f"unit {unit}: the drain, gate, supply and substrate nets must all differ, "
+                              f"{' and '.join(taken)} is a supply")
+        if sources[unit] in (drains[unit], gates[unit]):
+            raise LayoutError(f"unit {unit}: the source net {sources[unit]} is also its drain or gate")
+        if sources[unit] == substrate != supply:
+            raise LayoutError(f"unit {unit}: a source on the substrate {substrate} would short the well")

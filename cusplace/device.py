@@ -87,16 +87,21 @@ def check_net(net, what):
         raise LayoutError(f"{what} net must be a name, got {net!r}")
 
 
-def terminal_nets(nets):
-    terminals = {name: name for name in TERMINALS}
+def named_nets(defaults, nets, what):
+    """defaults with the names that nets gives in their place, each a net name of a key that defaults has."""
+    names = dict(defaults)
     if nets is not None and not isinstance(nets, dict):
-        raise LayoutError(f"nets must map d, g, s, b to net names, got {nets!r}")
+        raise LayoutError(f"nets must map {', '.join(names)} to net names, got {nets!r}")
     for key, value in (nets or {}).items():
-        if key not in TERMINALS:
-            raise LayoutError(f"unknown terminal '{key}': use d, g, s or b")
-        check_net(value, f"terminal '{key}'")
-        terminals[key] = value
-    return terminals
+        if key not in names:
+            raise LayoutError(f"unknown {what} '{key}': use {', '.join(names)}")
+        check_net(value, f"{what} '{key}'")
+        names[key] = value
+    return names
+
+
+def terminal_nets(nets):
+    return named_nets({name: name for name in TERMINALS}, nets, "terminal")
 
 
 # MOS
@@ -104,6 +109,19 @@ def terminal_nets(nets):
 def mos(layout, model, w, l, fingers=1, name=None, nets=None, tech=None):
     tech = tech or load("sky130")
     polarity = tech.device(model).polarity
+    w_nm, l_nm, finger_w = check_size(tech, model, w, l, fingers)
+    terminals = terminal_nets(nets)
+
+    sketch = Sketch(tech)
+    frame = draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals)
+    cell, pins = sketch.commit(layout, name or f"{model}_w{number_tag(w)}_l{number_tag(l)}_f{fingers}")
+    device = Device(cell.name, model, w_nm / 1000, l_nm / 1000, fingers, terminals)
+    return Primitive(cell, [device], pins, set(terminals.values()), frame)
+
+
+def check_size(tech, model, w, l, fingers):
+    """W, L and W per finger in nm of a device that the kit allows, or a LayoutError."""
+    tech.device(model)
     if isinstance(fingers, bool) or not isinstance(fingers, int):
         raise LayoutError(f"fingers must be a whole number, got {fingers!r}")
     if fingers < 1:
@@ -120,13 +138,7 @@ def mos(layout, model, w, l, fingers=1, name=None, nets=None, tech=None):
     if finger_w < tech.nm(tech.w_min(model)):
         raise LayoutError(f"W per finger = {finger_w / 1000:g} um is below the {model} "
                           f"minimum of {tech.w_min(model)} um")
-    terminals = terminal_nets(nets)
-
-    sketch = Sketch(tech)
-    frame = draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals)
-    cell, pins = sketch.commit(layout, name or f"{model}_w{number_tag(w)}_l{number_tag(l)}_f{fingers}")
-    device = Device(cell.name, model, w_nm / 1000, l_nm / 1000, fingers, terminals)
-    return Primitive(cell, [device], pins, set(terminals.values()), frame)
+    return w_nm, l_nm, finger_w
 
 
 def draw_mos(sketch, tech, polarity, finger_w, l_nm, fingers, terminals):

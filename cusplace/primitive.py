@@ -1,3 +1,4 @@
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -37,3 +38,14 @@ class Primitive:
         if not found:
             raise LayoutError(f"{self.cell.name} has no pin on net '{net}'")
         return found
+
+
+@contextmanager
+def all_or_nothing(layout):
+    """Cells made inside the block are removed again if it raises, so that a refused primitive draws nothing."""
+    before = {cell.cell_index() for cell in layout.each_cell()}
+    try:
+        yield
+    except Exception:
+        layout.delete_cells([cell.cell_index() for cell in list(layout.each_cell()) if cell.cell_index() not in before])
+        raise

@@ -114,8 +114,12 @@ class Wiring:
                 by_net.setdefault(item.net, db.Region()).insert(item.box)
         return {net: region.merged() for net, region in by_net.items()}
 
-    def check(self, obstacles=None):
-        """Shorts, spacing errors and opens between the nets routed here. Returns the faults found."""
+    def check(self, obstacles=None, joined=()):
+        """Shorts, spacing errors and opens between the nets routed here. Returns the faults found.
+
+        joined are metal pieces (Wire records) that belong to a net without being routed here, such as the
+        shapes of a placed cell that touch its pins: they join the pieces they touch, and nothing else.
+        """
         faults = []
         obstacles = obstacles or {}
         for layer in METALS:
@@ -148,11 +152,13 @@ class Wiring:
             if cuts.space_check(spacing).count():
                 faults.append(f"{cut_layer}: cuts closer than {spacing / 1000:g} um")
         for net in self.nets():
-            faults += self.opens(net)
+            faults += self.opens(net, joined)
         return faults
 
-    def opens(self, net):
+    def opens(self, net, joined=()):
         items = [item for item in self.wires + self.pins if item.net == net]
+        own = len(items)
+        items += [item for item in joined if item.net == net]
         cuts = [cut for cut in self.cuts if cut.net == net]
         parent = list(range(len(items)))
 
@@ -180,7 +186,7 @@ class Wiring:
                 continue
             for index in below[1:] + above:
                 join(below[0], index)
-        groups = {find(index) for index in range(len(items))}
+        groups = {find(index) for index in range(own)}
         if len(groups) > 1:
             faults.append(f"net {net} is open: {len(groups)} separate pieces")
         return faults
@@ -357,6 +363,7 @@ class GridRouter:
         self.pins = []
         self.obstacles = {layer: db.Region() for layer in METALS}
         self.net_shapes = {layer: {} for layer in METALS}
+        self.owned = []
         self.wiring = Wiring(self.tech)
         self.routed = {}
 
@@ -456,6 +463,7 @@ class GridRouter:
                 foreign -= pieces
                 for part in pieces.decompose_trapezoids_to_region().each():
                     self.mark(layer, part.bbox(), net)
+                    self.owned.append(Wire(net, layer, part.bbox(), 0))
             self.obstacle(layer, foreign)
 
     def pin(self, net, layer, box):
@@ -658,7 +666,8 @@ class GridRouter:
     def check(self):
         for pin in self.pins:
             self.wiring.pin(pin.net, pin.layer, pin.box)
-        return self.wiring.check(self.obstacles)
+        # A fill may close a gap to a placed cell's own metal, which joins the net through that cell.
+        return self.wiring.check(self.obstacles, self.owned)
 
     def commit(self, canvas):
         for wire in self.wiring.wires:

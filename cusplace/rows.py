@@ -124,12 +124,28 @@ def ring_pins(canvas, net, sides):
         canvas.pin(net, "met1", side, label=index == 0)
 
 
-def two_row_cell(name, p_parts, n_parts, ports, tech=None, layout=None):
+@dataclass
+class Block:
+    """A primitive drawn by draw(layout) that stands for the NMOS row, turned so that its tracks face the channel.
+
+    nets maps the primitive's nets to the cell's. The primitive brings its own ring on VSS.
+    """
+    draw: object
+    nets: dict
+    primitive: object = None
+    trans: object = None
+
+
+def two_row_cell(name, p_parts, n_parts, ports, tech=None, layout=None, n_block=None):
     """PMOS row in an n-tap ring over NMOS row in a p-tap ring, with one met2 track a net between."""
+    if bool(n_parts) == (n_block is not None):
+        raise LayoutError(f"{name}: give the NMOS row either as parts or as one block")
     canvas = Canvas(name, tech, layout)
     tech = canvas.tech
     for part in p_parts + n_parts:
         draw_part(canvas, part)
+    if n_block is not None:
+        n_block.primitive = n_block.draw(canvas.layout)
 
     # PMOS row in the n-tap ring
     p_lanes, _ = place_row(canvas, p_parts, "VDD", 0, 0)
@@ -141,7 +157,15 @@ def two_row_cell(name, p_parts, n_parts, ports, tech=None, layout=None):
     # NMOS row in the p-tap ring, below the channel
     pitch = tech.channel_pitch()
     nets = {part.nets[t] for part in p_parts + n_parts for t in "sgd"} - {"VDD", "VSS"} | set(ports)
+    if n_block is not None:
+        nets |= set(n_block.nets.values()) - {"VDD", "VSS"}
     channel = (len(nets) + 2) * pitch + 2 * CHANNEL_MARGIN
+    if n_block is not None:
+        n_lanes = place_block(canvas, n_block, p_lanes, p_outer.bottom - channel)
+        route_channel(canvas, p_lanes, n_lanes, p_outer.bottom, ports, CHANNEL_MARGIN)
+        for part in p_parts:
+            part_pins(canvas, part)
+        return canvas
     n_height = max(part.primitive.cell.bbox().height() for part in n_parts)
     n_top = p_outer.bottom - channel
     clearance = tech.ring_clearance("ptap") + tech.tap_width()
@@ -171,3 +195,41 @@ def part_pins(canvas, part):
     for terminal in "sgd":
         layer, box = part.pin(terminal)
         canvas.wiring.pin(part.nets[terminal], layer, box)
+
+
+def place_block(canvas, block, lanes_above, top):
+    """The block turned half round, centred under the row above with its top at top, and a lane from each of its
+    tracks clear of the lanes above."""
+    tech = canvas.tech
+    primitive = block.primitive
+    turned = db.Trans(db.Trans.R180, db.Vector(0, 0))
+    box = primitive.cell.bbox().transformed(turned)
+    middle = canvas.top.bbox().center().x
+    block.trans = db.Trans(db.Trans.R180, db.Vector(tech.snap_down(middle - box.center().x),
+                                                    tech.snap_down(top - box.top)))
+    canvas.top.insert(db.CellInstArray(primitive.cell.cell_index(), block.trans))
+    pitch = tech.lane_pitch()
+    half = tech.via_pad("met3") // 2
+    lanes = []
+    for pin in primitive.pins:
+        net = block.nets.get(pin.net)
+        if net is None:
+            raise LayoutError(f"{canvas.top.name}: block net {pin.net} has no net in the cell")
+        box = box_nm(pin.box).transformed(block.trans)
+        canvas.wiring.pin(net, pin.layer, box)
+        if net in ("VDD", "VSS"):
+            # Only the ring's sides, which touch one another, are ports: the level above sees its pins as wired
+            # pieces, and the block's bus joins its ring only inside the block.
+            if pin.layer == "met1":
+                canvas.pin(net, pin.layer, box, label=not any(other.net == net for other in canvas.pins))
+            continue
+        if pin.layer != "met2" or any(lane.net == net for lane in lanes):
+            continue
+        taken = lanes_above + lanes
+        for x in range(tech.snap_up(box.left + half), box.right - half, tech.grid_nm * 20):
+            if all(abs(x - lane.x) >= pitch for lane in taken):
+                lanes.append(lane_for(net, "met2", box, x))
+                break
+        else:
+            raise LayoutError(f"{canvas.top.name}: no clear lane from the block's {pin.net} track")
+    return lanes

@@ -15,6 +15,7 @@ FIGURES = []
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "spice: runs ngspice on the kit's models (one thread per run)")
+    config.addinivalue_line("markers", "slow: 40 mismatch samples under signoff sim")
 
 
 def pytest_terminal_summary(terminalreporter):

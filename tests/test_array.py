@@ -223,7 +223,7 @@ def test_drawn_wiring_is_clean_and_the_units_matched():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("nfet", "only pfet arrays"),
+    ("nfet", "supply and substrate must be one net"),
     ("no ring", "needs the dummy ring"),
     ("inner dummy", "dummies inside the core"),
     ("one column", "two active columns"),
@@ -243,3 +243,82 @@ def test_drawing_refuses_what_it_cannot_draw(case, message):
         size = SEGMENT | {"w": 6.0, "fingers": 3}
     with pytest.raises(LayoutError, match=message):
         drawn(units, rows, columns, size, ring)
+
+
+# PATTERNS, GATES AND SOURCES
+
+def test_pattern_keeps_the_rows_it_is_given():
+    placement = array.pattern([["A", "B", "B", "A"], ["B", "A", "A", "B"]])
+    assert placement.text().splitlines()[1:3] == [". B A A B .", ". A B B A ."]
+    assert placement.centroid("A") == placement.centroid("B") == (0, 0)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([], "non-empty list"),
+    ([["A", "B"], ["A"]], "every row needs 2"),
+    ([["A", ""]], "non-empty strings"),
+])
+def test_pattern_refuses_a_ragged_or_empty_grid(rows, message):
+    with pytest.raises(LayoutError, match=message):
+        array.pattern(rows)
+
+
+def drawn_with(placement, size=SEGMENT, **nets):
+    from cusplace.route import Canvas
+
+    canvas = Canvas("sample")
+    drains = nets.pop("drains", {unit: f"DRAIN_{unit}" for unit in placement.units})
+    supply, substrate = ("VSS", "VSS") if size["model"].startswith("nfet") else ("VDD", "VSS")
+    return canvas, array.draw(canvas, placement, size, drains, "GATE", supply, substrate, "sample", **nets)
+
+
+def test_gate_may_be_a_drain_for_a_diode():
+    placement = array.place({"A": 2, "B": 2}, 2, 2)
+    canvas, result = drawn_with(placement, drains={"A": "GATE", "B": "OUT"})
+    assert result.wiring.check() == []
+    assert list(result.frame["tracks"]) == ["GATE", "OUT"]
+
+
+def test_gates_of_their_own_take_lanes_of_equal_length():
+    placement = array.pattern([["A", "B", "B", "A"], ["B", "A", "A", "B"]])
+    size = SEGMENT | {"w": 8.0, "fingers": 4}
+    _, result = drawn_with(placement, size, gates={"A": "GATE_A", "B": "GATE_B"})
+    assert result.wiring.check() == []
+    assert result.wiring.matched(["GATE_A", "GATE_B"])["equal"]
+    assert set(result.frame["tracks"]) == {"DRAIN_A", "DRAIN_B", "GATE_A", "GATE_B"}
+
+
+def test_a_shared_source_off_the_supply_comes_out_on_the_straps():
+    placement = array.pattern([["A", "B", "B", "A"], ["B", "A", "A", "B"]])
+    size = {"model": "nfet_g5v0d10v5", "w": 8.0, "l": 1.0, "fingers": 4}
+    _, result = drawn_with(placement, size, gates={"A": "GATE_A", "B": "GATE_B"},
+                           sources={"A": "TAIL", "B": "TAIL"})
+    assert result.wiring.check() == []
+    assert result.frame["strap_net"] == "TAIL"
+    assert "TAIL" not in result.frame["tracks"]
+
+
+def test_a_row_of_mixed_sources_takes_source_lanes():
+    placement = array.pattern([["A", "B", "B", "A"]])
+    size = SEGMENT | {"w": 8.0, "fingers": 4}
+    _, result = drawn_with(placement, size, sources={"A": "SOURCE_A", "B": "SOURCE_B"})
+    assert result.wiring.check() == []
+    assert result.frame["strap_net"] == "VDD"
+    assert {"SOURCE_A", "SOURCE_B"} <= set(result.frame["tracks"])
+
+
+def test_two_strapped_source_nets_are_refused():
+    placement = array.pattern([["A", "A"], ["B", "B"]])
+    with pytest.raises(LayoutError, match="at most one source net"):
+        drawn_with(placement, sources={"A": "SOURCE_A", "B": "SOURCE_B"})
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({"drains": {"A": "X", "B": "X"}}, "a drain net of its own"),
+    ({"drains": {"A": "VDD", "B": "X"}}, "must all differ"),
+    ({"sources": {"A": "DRAIN_A"}}, "is also its drain or gate"),
+    ({"sources": {"A": "VSS"}}, "would short the well"),
+])
+def test_nets_that_cannot_be_wired_are_refused(nets, message):
+    with pytest.raises(LayoutError, match=message):
+        drawn_with(array.place({"A": 2, "B": 2}, 2, 2), **nets)

@@ -21,7 +21,7 @@ def transfer(errors=None):
     return [LSB * (code + errors.get(code, 0.0)) for code in range(9)]
 
 
-def write_dc(path, currents, header="v-sweep         i(voutp)"):
+def write_dc(path, currents, header="code            outp"):
     lines = [header] + [f" {code:.8e}  {current:.8e}" for code, current in enumerate(currents)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -89,15 +89,15 @@ def test_signoff_folder(tmp_path, capsys, monkeypatch):
 
 
 BAD_FILES = {
-    "short": "v-sweep i(voutp)\n" + "".join(f"{code} {code * 1e-5}\n" for code in range(8)),
-    "garbled": "v-sweep i(voutp)\n" + "".join(f"{code} {code * 1e-5}\n" for code in range(4)) + "4 1.2e-5x\n"
+    "short": "code outp\n" + "".join(f"{code} {code * 1e-5}\n" for code in range(8)),
+    "garbled": "code outp\n" + "".join(f"{code} {code * 1e-5}\n" for code in range(4)) + "4 1.2e-5x\n"
                + "".join(f"{code} {code * 1e-5}\n" for code in range(5, 9)),
-    "nan": "v-sweep i(voutp)\n" + "".join(f"{code} {'nan' if code == 3 else code * 1e-5}\n" for code in range(9)),
+    "nan": "code outp\n" + "".join(f"{code} {'nan' if code == 3 else code * 1e-5}\n" for code in range(9)),
     "no header": "".join(f"{code} {code * 1e-5}\n" for code in range(9)),
-    "codes out of order": "v-sweep i(voutp)\n" + "".join(f"{code} {code * 1e-5}\n" for code in (0, 2, 1, 3, 4, 5, 6, 7, 8)),
-    "extra column": "v-sweep i(voutp)\n" + "".join(f"{code} {code * 1e-5} 0\n" for code in range(9)),
-    "two sweeps": ("v-sweep i(voutp)\n" + "".join(f"{code} {code * 1e-5}\n" for code in range(9))) * 2,
-    "dead": "v-sweep i(voutp)\n" + "".join(f"{code} 1e-12\n" for code in range(9)),
+    "codes out of order": "code outp\n" + "".join(f"{code} {code * 1e-5}\n" for code in (0, 2, 1, 3, 4, 5, 6, 7, 8)),
+    "extra column": "code outp\n" + "".join(f"{code} {code * 1e-5} 0\n" for code in range(9)),
+    "two sweeps": ("code outp\n" + "".join(f"{code} {code * 1e-5}\n" for code in range(9))) * 2,
+    "dead": "code outp\n" + "".join(f"{code} 1e-12\n" for code in range(9)),
     "empty": "",
 }
 
@@ -409,8 +409,8 @@ def test_compliance_deck_on_schematic(tmp_path, figure):
 
 # COMPLIANCE AGAINST A DC SWEEP
 
-DC_COMPLIANCE = """* csdac9 output compliance by dc sweeps, the second simulation of the compliance bench
-.lib {library} tt
+# Models, netlist, supplies, reference and outputs of our own second simulations
+DECK_TOP = """.lib {library} tt
 .include {netlist}
 .param vdd=3.3
 vdd vdd 0 {{vdd}}
@@ -418,7 +418,17 @@ vss vss 0 0
 iref iref vss 40u
 voutp outp 0 1.5
 voutn outn 0 1.5
-{inputs}
+"""
+
+
+def deck_top():
+    from blocks.csdac9.sizing import kit_library
+
+    return DECK_TOP.format(library=kit_library(), netlist=ROOT / "build" / "spice" / "csdac9.spice")
+
+
+DC_COMPLIANCE = """* csdac9 output compliance by dc sweeps, the second simulation of the compliance bench
+{top}{inputs}
 xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 .control
 set wr_singlescale
@@ -451,13 +461,12 @@ end
 def test_compliance_ramp_against_dc_sweeps(tmp_path, figure):
     # The bench sweeps each output with a slow ramp in one transient. Plain dc sweeps of the same
     # schematic, our own run with the kit's tt models, must give the same figures.
-    from blocks.csdac9.sizing import kit_library, ngspice
+    from blocks.csdac9.sizing import ngspice
     from wrdata import read_blocks
 
     ramp = signoff_sim("compliance", "tt", tmp_path / "signoff", "--schematic", "--samples", "0")
     inputs = "\n".join(f"ed{unit} d{unit} 0 vdd 0 0" for unit in range(1, 9))
-    deck = DC_COMPLIANCE.format(library=kit_library(), netlist=ROOT / "build" / "spice" / "csdac9.spice",
-                                inputs=inputs)
+    deck = DC_COMPLIANCE.format(top=deck_top(), inputs=inputs)
     ngspice(deck, tmp_path / "dc")
     sweeps = {}
     for output in ("outp", "outn"):
@@ -467,3 +476,39 @@ def test_compliance_ramp_against_dc_sweeps(tmp_path, figure):
            f"{ramp['unit_shift_outn_pct']:.4f} %; dc sweeps OUTP {sweeps['outp']:.4f} %, OUTN {sweeps['outn']:.4f} %")
     for output in ("outp", "outn"):
         assert ramp[f"unit_shift_{output}_pct"] == pytest.approx(sweeps[output], abs=0.01)
+
+
+# STATIC TRANSFER AGAINST A DC SWEEP
+
+DC_STATIC = """* csdac9 static transfer by a dc sweep of the code, the second simulation of the dc bench
+{top}vcode code 0 0
+{inputs}
+xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
+.control
+dc vcode 0 8 1
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt i(voutp)
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_dc_steps_against_a_dc_sweep(tmp_path, figure):
+    # The bench steps the code in one transient. A plain dc sweep of the same schematic, our own
+    # run with the kit's tt models, must give the same currents.
+    from blocks.csdac9.sizing import ngspice
+    from wrdata import read_run
+
+    folder = tmp_path / "signoff"
+    signoff_sim("dc", "tt", folder, "--schematic", "--samples", "0")
+    steps = dc_post.read_currents(folder / "spec" / "dc" / "tt" / dc_post.FILE_NAME)
+    inputs = "\n".join(f"bd{unit} d{unit} 0 v = v(code) > {unit - 0.5} ? {{vdd}} : 0" for unit in range(1, 9))
+    deck = DC_STATIC.format(top=deck_top(), inputs=inputs)
+    ngspice(deck, tmp_path / "dc")
+    sweep = [current for _, current in read_run(tmp_path / "dc" / "sweep.txt", ["v-sweep", "i(voutp)"])]
+    worst = max(abs(step - dc) for step, dc in zip(steps, sweep))
+    figure(f"tt schematic static transfer: steps against dc sweep, worst difference {worst * 1e9:.3f} nA over 9 codes")
+    assert len(steps) == len(sweep) == 9
+    assert worst < 1e-9

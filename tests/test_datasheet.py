@@ -16,7 +16,7 @@ spec.loader.exec_module(datasheet)
 
 @pytest.fixture
 def signoff(tmp_path):
-    """A copy of the sign-off results of 6a069c6 that a test may damage."""
+    """A copy of the sign-off results that doc/datasheet.md was last written from, for a test to damage."""
     folder = tmp_path / "signoff"
     (folder / "spec").mkdir(parents=True)
     for name in ("spec/values.csv", "spec/table.md", "report.json"):
@@ -64,9 +64,9 @@ def test_missing_values_fail_and_write_nothing(tmp_path, signoff, capsys):
 @pytest.mark.parametrize("damage, message", [
     (lambda text: "", "is empty"),
     (lambda text: text.replace("row,where,value,unit", "row;where;value;unit", 1), "starts with"),
-    (lambda text: text.replace("79.8554", "79.8554x", 1), "is not a number"),
-    (lambda text: text.replace("79.8554,uA,layout", "79.8554,uA", 1), "columns, not 5"),
-    (lambda text: text.replace("79.8554", "nan", 1), "is not finite"),
+    (lambda text: text.replace("79.9278", "79.9278x", 1), "is not a number"),
+    (lambda text: text.replace("79.9278,uA,layout", "79.9278,uA", 1), "columns, not 5"),
+    (lambda text: text.replace("79.9278", "nan", 1), "is not finite"),
 ])
 def test_garbled_values_fail_and_write_nothing(tmp_path, signoff, capsys, damage, message):
     path = signoff / "spec/values.csv"
@@ -87,7 +87,7 @@ def test_row_without_value_fails(tmp_path, signoff, capsys):
 
 def test_unit_it_cannot_read_fails(tmp_path, signoff, capsys):
     path = signoff / "spec/values.csv"
-    path.write_text(path.read_text().replace("settling,tt,33.3444,ns", "settling,tt,0.0333444,us"))
+    path.write_text(path.read_text().replace("settling,tt,33.2813,ns", "settling,tt,0.0332813,us"))
     code, output, _ = run(tmp_path, signoff)
     assert code == 1
     assert "row settling is given in 'us'" in capsys.readouterr().err
@@ -102,10 +102,10 @@ def test_limit_in_unit_it_cannot_read_fails():
 
 def test_values_and_table_that_disagree_fail(tmp_path, signoff, capsys):
     path = signoff / "spec/values.csv"
-    path.write_text(path.read_text().replace("settling,ss_hot,33.901,ns", "settling,ss_hot,30.901,ns"))
+    path.write_text(path.read_text().replace("settling,ss_hot,33.8343,ns", "settling,ss_hot,30.8343,ns"))
     code, output, _ = run(tmp_path, signoff)
     assert code == 1
-    assert "row settling: values.csv gives the worst as 33.3444 at tt" in capsys.readouterr().err
+    assert "row settling: values.csv gives the worst as 33.2813 at tt" in capsys.readouterr().err
     assert not output.exists()
 
 
@@ -170,16 +170,20 @@ def test_worst_of_a_two_sided_row_is_nearest_its_limit(values):
     assert datasheet.worst(values, 76.0, 84.0).corner == "tt"
 
 
-def test_sign_off_rows_of_6a069c6(signoff):
+def test_sign_off_rows_of_the_fixture(signoff):
     found = {result.row.name: result for result in read(signoff)}
-    assert (found["full_scale"].worst.where, found["full_scale"].margin) == ("ff_cold sample 27", pytest.approx(
-        (84.0 - 80.7774) / 84.0 * 100))
-    assert found["compliance_mismatch"].worst.where == "ss_hot sample 24"
+    assert (found["full_scale"].worst.where, found["full_scale"].margin) == ("ff_cold sample 16", pytest.approx(
+        (84.0 - 80.6699) / 84.0 * 100))
+    assert found["compliance_mismatch"].worst.where == "ss_hot sample 36"
     assert found["unit_sigma_3"].worst.corner == "ff_cold"
-    assert found["dem_gain"].worst is None and found["dem_gain"].row.stretch
+    assert found["dem_gain"].worst.where == "tt sample 9" and found["dem_gain"].row.stretch
 
 
 def test_stretch_row_is_printed_and_marked(signoff):
+    table = datasheet.spec_table(read(signoff))
+    assert "| dem_gain (stretch) | at least 15 | dB | 9.558 | tt | 9 |" in table
+    assert table.count("stretch") == table.count("| dem_gain (stretch) |") * 2
+    drop_lines(signoff / "spec/values.csv", "dem_gain,")
     table = datasheet.spec_table(read(signoff))
     assert "| dem_gain (stretch) | at least 15 | dB |" in table
     assert "not measured, stretch" in table

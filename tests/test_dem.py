@@ -120,7 +120,7 @@ def test_encoder_shapes_first_order_and_random_selection_does_not(stream):
 
 def write_transfer(path, units):
     currents = np.concatenate(([0.0], np.cumsum(units))) * 1e-6
-    lines = ["v-sweep         i(voutp)"] + [f" {code:.8e}  {current:.8e}" for code, current in enumerate(currents)]
+    lines = ["code            outp"] + [f" {code:.8e}  {current:.8e}" for code, current in enumerate(currents)]
     path.write_text("\n".join(lines) + "\n")
     return path
 

@@ -106,3 +106,26 @@ def test_array_figures_against_the_drawn_cell(cells, design, figure):
     assert gates.area() * 1e-6 == pytest.approx(figures["gate_um2"] * devices / segments, rel=1e-6)
     figure(f"csdac9_array: gate area {figures['gate_um2']:.1f} um2 of {segments:.0f} segments, "
            f"{100 * figures['gate_um2'] / figures['ringed_um2']:.1f} % of the array with its dummy ring")
+
+
+def test_bias_mirror_is_the_mirror_primitive(cells, design):
+    canvas = cells["csdac9_bias"]
+    assert canvas.wiring.check() == []
+    names = {instance.cell.name for instance in canvas.top.each_inst()}
+    assert "csdac9_bias_mirror" in names
+    mirror = canvas.layout.cell("csdac9_bias_mirror")
+    segments = [instance for instance in mirror.each_inst() if instance.cell.name.endswith(("_input", "_output"))]
+    size = design["record"]["devices"]["bias_mirror"]
+    assert len(segments) == 2 * size["count"]
+
+
+def test_two_row_cell_takes_parts_or_a_block_not_both():
+    from cusplace.primitive import LayoutError
+    from cusplace.rows import Block, Part, two_row_cell
+
+    part = Part("m1", {"model": "nfet_g5v0d10v5", "w": 2.0, "l": 1.0, "fingers": 2},
+                {"d": "A", "g": "A", "s": "VSS", "b": "VSS"})
+    with pytest.raises(LayoutError, match="either as parts or as one block"):
+        two_row_cell("both", [], [part], [], TECH, n_block=Block(lambda layout: None, {}))
+    with pytest.raises(LayoutError, match="either as parts or as one block"):
+        two_row_cell("neither", [], [], [], TECH)

@@ -58,6 +58,18 @@ def test_open_net_is_found():
     assert wiring.check() == ["net A is open: 2 separate pieces"]
 
 
+def test_a_joined_piece_closes_an_open_and_only_that():
+    # Two wires of A both touch one piece of a placed cell's metal, which joins them.
+    wiring = Wiring(TECH)
+    wiring.wire("A", "met2", db.Box(0, 0, 5000, 370))
+    wiring.wire("A", "met2", db.Box(6000, 0, 9000, 370))
+    joined = [route.Wire("A", "met2", db.Box(5000, 0, 6000, 370), 0)]
+    assert wiring.check(joined=joined) == []
+    elsewhere = [route.Wire("A", "met2", db.Box(20000, 0, 21000, 370), 0)]
+    assert wiring.check(joined=elsewhere) == ["net A is open: 2 separate pieces"]
+    other_net = [route.Wire("B", "met2", db.Box(5000, 0, 6000, 370), 0)]
+    assert wiring.check(joined=other_net) == ["net A is open: 2 separate pieces"]
+
 def test_via_joins_two_layers_and_a_lone_via_is_open():
     wiring = Wiring(TECH)
     wiring.wire("A", "met2", db.Box(0, 0, 5000, 370))

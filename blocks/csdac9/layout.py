@@ -7,7 +7,8 @@ import klayout.db as db
 
 from cusplace import array
 from cusplace.route import Canvas, Instance, assemble, box_nm
-from cusplace.rows import Part, draw_part, ring_around, strap_sources, two_row_cell
+from cusplace.mirror import mirror
+from cusplace.rows import Block, Part, draw_part, ring_around, strap_sources, two_row_cell
 from cusplace.tech import load
 
 TECH = load("sky130")
@@ -57,11 +58,12 @@ def bias_cell(sizing, layout=None):
         Part("m5", devices["bias_diode"], {"d": "VBC", "g": "VBC", "s": "TRIODE_DRAIN", "b": "VDD"}),
         Part("m7", devices["bias_source"], {"d": "MIRROR_IN", "g": "VBP", "s": "VDD", "b": "VDD"}),
     ]
-    n_parts = [
-        Part("m8", devices["bias_mirror"], {"d": "MIRROR_IN", "g": "MIRROR_IN", "s": "VSS", "b": "VSS"}),
-        Part("m9", devices["bias_mirror"], {"d": "VBC", "g": "MIRROR_IN", "s": "VSS", "b": "VSS"}),
-    ]
-    return two_row_cell("csdac9_bias", p_parts, n_parts, ["VBP", "VBC", "CASCODE_SOURCE"], TECH, layout)
+    # M8 and M9 are a 1:1 mirror of two half-width segments each, the fewest that share one centroid.
+    size = devices["bias_mirror"]
+    nmos = Block(lambda layout: mirror(layout, size["model"], size["w"] / 2, size["l"], size["fingers"], ratio=(1, 1),
+                                       copies=2, name="csdac9_bias_mirror", tech=TECH),
+                 {"IN": "MIRROR_IN", "OUT": "VBC", "VSS": "VSS"})
+    return two_row_cell("csdac9_bias", p_parts, [], ["VBP", "VBC", "CASCODE_SOURCE"], TECH, layout, n_block=nmos)
 
 
 def array_units(sizing):

@@ -52,9 +52,12 @@ def bias(sizing):
     _mos(cell, "M6", _size(sizing, "bias_triode"), "TRIODE_DRAIN", "VBC", "VDD", "VDD")
     _mos(cell, "M5", _size(sizing, "bias_diode"), "VBC", "VBC", "TRIODE_DRAIN", "VDD")
     _mos(cell, "M7", _size(sizing, "bias_source"), "MIRROR_IN", "VBP", "VDD", "VDD")
-    mirror = _size(sizing, "bias_mirror")
-    _mos(cell, "M8", mirror, "MIRROR_IN", "MIRROR_IN", "VSS", "VSS")
-    _mos(cell, "M9", mirror, "VBC", "MIRROR_IN", "VSS", "VSS")
+    # M8 and M9 are each drawn as two half-width segments of one common-centroid mirror.
+    half = _size(sizing, "bias_mirror")
+    half["w"] /= 2
+    for segment in "AB":
+        _mos(cell, f"M8{segment}", half, "MIRROR_IN", "MIRROR_IN", "VSS", "VSS")
+        _mos(cell, f"M9{segment}", half, "VBC", "MIRROR_IN", "VSS", "VSS")
     return cell
 
 

@@ -556,17 +556,21 @@ def tables(record):
     return "\n".join(out)
 
 
-def main(argv=None):
-    build = ROOT / "build"
+def run(build, sizer, printer):
+    """sizer's record written to build/sizing.json and printed by printer, or the reason it failed."""
     try:
-        record = size(build / "sizing")
+        record = sizer(build / "sizing")
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1
     (build / "sizing.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(tables(record))
+    print(printer(record))
     print(f"\nwrote {build / 'sizing.json'}")
     return 0
+
+
+def main(argv=None):
+    return run(ROOT / "build", size, tables)
 
 
 if __name__ == "__main__":

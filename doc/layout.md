@@ -11,7 +11,7 @@ The unit array sits on top, the eight slices stand below it in two rows of four,
 | csdac9_seg | one M1 segment (two fingers) in its own n-tap ring, signed off alone | DRAIN on met2, GATE and VDD on met1 |
 | csdac9_array | the 48 M1 segments of the units and the reference, 32 dummies, an n-tap ring and a p-tap ring | VDD, VBP and the nine drain nets on met2 |
 | csdac9_slice | M2, M3, M4 and the two driver pfets in an n-tap ring, the two driver nfets in a p-tap ring | VBC, CASCODE_SOURCE, D, OUTP, OUTN on met2, VDD and VSS on met1 |
-| csdac9_bias | four M2R, M6, M5 and M7 in an n-tap ring, M8 and M9 in a p-tap ring | VBP, VBC, CASCODE_SOURCE on met2, VDD and VSS on met1 |
+| csdac9_bias | four M2R, M6, M5 and M7 in an n-tap ring, M8 and M9 as a 1:1 mirror primitive with its dummies and p-tap ring (doc/primitives.md) | VBP, VBC, CASCODE_SOURCE on met2, VDD and VSS on met1 |
 | csdac9 | the array, eight slices, the bias and the routing | VDD, VSS, IREF, D1 to D8, OUTP, OUTN on met2 |
 
 ## The unit array
@@ -102,6 +102,8 @@ From `signoff run signoff/csdac9.toml` in the same run:
 | csdac9_bias | 3676.3 | 420.2 | not extracted | clean | 9 devices, 5 ports | pass |
 | csdac9_array | 18600 | 3553 | 8428 | clean | 48 devices, 11 ports | pass |
 | csdac9 | 36579 | 4883 | 11881 | clean | 113 devices, 13 ports | pass |
+
+The bias has drawn M8 and M9 with the mirror primitive since the commit that adds doc/primitives.md, which gives its new size and that of csdac9.
 
 DRC is the kit's KLayout deck and Magic's full rules. LVS compares sizes and pins, with the dummies dropped as shorted devices. Extraction gives wire capacitance for every cell, and wire resistance as well for csdac9_array and csdac9.
 
