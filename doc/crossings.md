@@ -15,20 +15,21 @@ The three corners of the specification (tt, ss_hot, ff_cold) close only if csdac
 
 ## Results
 
-From `make crossings` at commit cdc83f3, whose netlists and benches are those of the sign-off. The two simulation runs took 10 min 20 s and 16 min 30 s on six cores shared with other runs. Each value is the worst at that crossing. The dc rows are judged over mismatch samples in the specification, so here they are the values without mismatch, and the unit_sigma rows, which are a statistic over samples, are not run.
+From `make crossings` at commit fa0ee7d, whose netlists and benches are those of the sign-off, with the bias mirror M8 and M9 drawn by the mirror primitive. The command took 10 min 0 s on six cores while a CI run used the other two. Each value is the worst at that crossing. The dc rows are judged over mismatch samples in the specification, so here they are the values without mismatch, and the unit_sigma rows, which are a statistic over samples, are not run.
 
 | Row | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | sf_hot | fs_hot | Limit |
 |---|---|---|---|---|---|---|---|
 | full_scale, no mismatch | 80.03 | 80.05 | 80.04 | 80.04 | 80.04 | 80.05 | 76 to 84 uA |
-| inl, no mismatch | 7.509e-05 | 4.225e-05 | 4.481e-05 | 6.974e-05 | 4.465e-05 | 4.209e-05 | at most 0.5 LSB |
-| dnl, no mismatch | 7.76e-05 | 5.006e-05 | 5.101e-05 | 7.341e-05 | 5.125e-05 | 5e-05 | at most 0.5 LSB |
-| compliance | 0.1986 | 0.2005 | 0.2028 | 0.1991 | 0.2052 | 0.1975 | at most 1 % |
-| settling | 32.86 | 33.45 | 33.9 | 32.53 | 33.52 | 33.7 | at most 200 ns |
-| startup | 546.3 | 435.5 | 504.8 | 475.6 | 514.4 | 407.3 | at most 1000 ns |
-| compliance_mismatch | 0.2274 | 0.2179 | not run | not run | not run | not run | at most 1 % |
+| inl, no mismatch | 8.081e-05 | 5.422e-05 | 5.465e-05 | 7.566e-05 | 5.494e-05 | 5.271e-05 | at most 0.5 LSB |
+| dnl, no mismatch | 7.764e-05 | 5.024e-05 | 5.141e-05 | 7.483e-05 | 5.143e-05 | 5.035e-05 | at most 0.5 LSB |
+| compliance | 0.1975 | 0.1989 | 0.2012 | 0.1978 | 0.2035 | 0.1961 | at most 1 % |
+| settling | 33.01 | 33.5 | 33.83 | 32.54 | 33.54 | 33.63 | at most 200 ns |
+| startup | 539.1 | 436.9 | 506 | 469.6 | 515.6 | 408.7 | at most 1000 ns |
+| compliance_mismatch | 0.2258 | 0.2155 | not run | not run | not run | not run | at most 1 % |
 
 Every row holds at every crossing, so no crossing is kept as a corner of signoff/csdac9.toml and nothing was mended.
 
-- The tightest margins are startup at ss_cold (546 ns against 1000 ns) and compliance_mismatch at ss_cold (0.227 % against 1 %).
-- compliance moves little over the crossings, 0.198 % to 0.205 %, against 0.203 % at ss_hot.
+- The tightest margins are startup at ss_cold (539 ns against 1000 ns) and compliance_mismatch at ss_cold (0.226 % against 1 %). Without mismatch, full_scale keeps 4.7 % of its range at every crossing.
+- compliance moves little over the crossings, 0.196 % to 0.204 %, against 0.201 % at ss_hot.
 - csdac9 has no resistor or capacitor of its own, so the two passive crossings differ from their plain neighbours only through the extracted wiring, and their rows stay within the spread of the others.
+- At commit cdc83f3, before the bias drew M8 and M9 with the mirror primitive, the same command gave these values within 1.4 % for every row but inl and dnl, which stayed below 1e-4 LSB, with startup at 546.3 ns and compliance_mismatch at 0.2274 % at ss_cold.
