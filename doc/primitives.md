@@ -33,7 +33,7 @@ Both primitives are drawn by the same `array.draw` as the csdac9 array, which no
 
 `make` sizes the test cells (`python3 -m blocks.primitives.sizing`) and writes their layouts and schematics (`python3 -m blocks.primitives.cells`). The schematic of each cell is written from the record of the primitive that draws it. Dummies have every terminal on the supply and are left out of it, as in csdac9_array.
 
-| Cell | Primitive | Unit W / L / fingers um | Segments | Ports | Size um | Area um2 | Gate area |
+| Cell | Primitive | Unit W um / L um / fingers | Segments | Ports | Size um | Area um2 | Gate area |
 |---|---|---|---|---|---|---|---|
 | mirror_p4 | pfet 1:4 mirror | 8.24 / 6.75 / 2 | 1 + 4 | VDD IN OUT | 111.02 x 22.18 | 2463 | 11.3 % |
 | diffpair_n | nfet pair, one quad | 15.38 / 6.15 / 2 | 4 + 4 | VSS INP INN DP DN TAIL | 86.43 x 41.44 | 3582 | 21.1 % |
