@@ -88,7 +88,7 @@ vsegment segment 0 pwl(
 .control
 set wr_singlescale
 set wr_vecnames
-tran 250u 160800u 0 250u
+tran 500u 160800u 0 500u
 wrdata compliance.txt v(gate) v(segment) v(outp) i(voutp) v(outn) i(voutn)
 .endc
 .end

@@ -12,23 +12,23 @@ voutp outp 0 1.5
 voutn outn 0 1.5
 
 * CODE
-* The code steps up by one every 0.5 us in one transient, and I(OUTP) is read 0.45 us into each
-* step. Steps of 1 us give the same currents within 0.1 nA on the extracted netlist at tt. A DC
-* sweep of the code fails to converge at some steps on the extracted netlist, and its fallback
-* leaves the operating point short of equilibrium.
-vd1 d1 0 pwl(0 0 500n 0 501n {vdd})
-vd2 d2 0 pwl(0 0 1000n 0 1001n {vdd})
-vd3 d3 0 pwl(0 0 1500n 0 1501n {vdd})
-vd4 d4 0 pwl(0 0 2000n 0 2001n {vdd})
-vd5 d5 0 pwl(0 0 2500n 0 2501n {vdd})
-vd6 d6 0 pwl(0 0 3000n 0 3001n {vdd})
-vd7 d7 0 pwl(0 0 3500n 0 3501n {vdd})
-vd8 d8 0 pwl(0 0 4000n 0 4001n {vdd})
+* The code steps up by one every 0.5 us in one transient, with 20 ns edges, and I(OUTP) is read
+* 0.45 us into each step. Steps of 1 us give the same currents within 0.2 nA on the extracted
+* netlist at tt. A DC sweep of the code fails to converge at some steps on the extracted netlist,
+* and its fallback leaves the operating point short of equilibrium.
+vd1 d1 0 pwl(0 0 500n 0 520n {vdd})
+vd2 d2 0 pwl(0 0 1000n 0 1020n {vdd})
+vd3 d3 0 pwl(0 0 1500n 0 1520n {vdd})
+vd4 d4 0 pwl(0 0 2000n 0 2020n {vdd})
+vd5 d5 0 pwl(0 0 2500n 0 2520n {vdd})
+vd6 d6 0 pwl(0 0 3000n 0 3020n {vdd})
+vd7 d7 0 pwl(0 0 3500n 0 3520n {vdd})
+vd8 d8 0 pwl(0 0 4000n 0 4020n {vdd})
 
 xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 
 .control
-tran 10n 4.45u 0 50n
+tran 10n 4.45u 0 100n
 * Code k is read at 0.45 us + k 0.5 us, point 45 + 50 k of the 10 ns grid.
 linearize i(voutp)
 let current = i(voutp)
