@@ -581,8 +581,8 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
     top_track = p_outer.bottom - tech.spacing("met2") - half2
     tracks = {net: top_track - index * pitch for index, net in enumerate(nets)}
     bottom = min(tracks.values())
-    left = min(lane_x.values()) - half3 if not one_gate else min(gate_x) - half3
-    right = max(lane_x.values()) + half3 if not one_gate else max(gate_x) + half3
+    reach = gate_x or list(lane_x.values())
+    left, right = min(reach) - half3, max(reach) + half3
     lane_top = max(origin(row, 0)[1] + y for row in active_rows for y in stack_ys) + half3
     for net, y in tracks.items():
         box = db.Box(left, y - half2, right, y + half2)
@@ -608,7 +608,7 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
     devices = []
     for unit, row, column in placement.segments:
         devices.append((unit, row, column, cells[unit].devices[0]))
-    frame_out = {"diff": diff, "n_ring": n_outer, "p_ring": p_outer, "ring": p_outer, "bus": bus, "tracks": tracks,
+    frame_out = {"diff": diff, "n_ring": n_outer, "p_ring": p_outer, "bus": bus, "tracks": tracks,
                  "strap_net": strap_net}
     return Array(canvas.top, placement, canvas.pins, devices, canvas.wiring, (pitch_x, pitch_y), frame_out)
 

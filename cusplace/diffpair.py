@@ -4,6 +4,7 @@ from cusplace.route import Canvas
 from cusplace.tech import load
 
 MOST_QUADS = 8
+MOST_TAIL_ROWS = 4
 NETS = {"p": {"plus": "INP", "minus": "INN", "drain_plus": "DP", "drain_minus": "DN", "source": "TAIL",
               "bias": "VBP", "supply": "VDD", "substrate": "VSS"},
         "n": {"plus": "INP", "minus": "INN", "drain_plus": "DP", "drain_minus": "DN", "source": "TAIL",
@@ -22,8 +23,7 @@ def diffpair(layout, model, w, l, fingers, quads=1, tail_rows=0, nets=None, name
     """
     tech = tech or load("sky130")
     polarity = array.check_segment(tech, model, w, l, fingers, "pair")
-    for value, what, most in ((quads, "quads", MOST_QUADS), (tail_rows, "tail_rows", 4)):
-        lowest = 1 if what == "quads" else 0
+    for value, what, lowest, most in ((quads, "quads", 1, MOST_QUADS), (tail_rows, "tail_rows", 0, MOST_TAIL_ROWS)):
         if not isinstance(value, int) or isinstance(value, bool) or not lowest <= value <= most:
             raise LayoutError(f"{what} must be a whole number from {lowest} to {most}, got {value!r}")
     names = device.named_nets(NETS[polarity], nets, "pair")
