@@ -5,7 +5,7 @@ from wrdata import BenchError, post, read_run
 UNITS = 8
 LOW, HIGH = 0.5, 2.5
 FILE_NAME = "compliance.txt"
-COLUMNS = ["time", "v(gate)", "v(segment)", "v(outp)", "i(voutp)", "v(outn)", "i(voutn)"]
+COLUMNS = ["time", "v(segment)", "v(outp)", "i(voutp)", "v(outn)", "i(voutn)"]
 
 
 def unit_shifts(blocks, output="outp"):
@@ -15,10 +15,11 @@ def unit_shifts(blocks, output="outp"):
     shifts = []
     for unit, rows in enumerate(blocks, start=1):
         voltages = [voltage for voltage, _ in rows]
-        if len(rows) < 3 or abs(voltages[0] - LOW) > 1e-6 or abs(voltages[-1] - HIGH) > 1e-6:
+        if len(rows) < 3 or abs(min(voltages) - LOW) > 1e-6 or abs(max(voltages) - HIGH) > 1e-6:
             raise BenchError(f"the {output.upper()} sweep of unit {unit} does not run from {LOW} V to {HIGH} V")
-        if any(later < earlier for earlier, later in zip(voltages, voltages[1:])):
-            raise BenchError(f"the {output.upper()} sweep of unit {unit} falls at a step")
+        steps = [later - earlier for earlier, later in zip(voltages, voltages[1:])]
+        if not (all(step >= 0 for step in steps) or all(step <= 0 for step in steps)):
+            raise BenchError(f"the {output.upper()} sweep of unit {unit} turns back at a step")
         currents = [current for _, current in rows]
         mean = sum(currents) / len(currents)
         if not mean > 0:
@@ -30,9 +31,9 @@ def unit_shifts(blocks, output="outp"):
 def segments(rows):
     """The sweeps of one transient run: per output, each unit's (voltage, current) rows in order."""
     found = {}
-    for _, gate, segment, outp, current_p, outn, current_n in rows:
+    for _, segment, outp, current_p, outn, current_n in rows:
         number = round(segment)
-        if abs(gate - 1) > 1e-9 or abs(segment - number) > 1e-9:
+        if abs(segment - number) > 1e-9:
             continue
         if not 1 <= number <= 2 * UNITS:
             raise BenchError(f"segment {number} lies outside 1 to {2 * UNITS}")

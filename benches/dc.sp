@@ -2,8 +2,11 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/spice/csdac9.spice
 .param vdd=3.3
-* KLU factors the extracted netlist with its wire resistors several times faster than the default solver.
-.option klu method=gear
+* The transient is a DC continuation in steps of 1 s, far longer than any time constant of the
+* block, so that every time point is an operating point solved from the one before. Backward
+* Euler and a truncation test that never cuts a step keep the steps long. reltol 1e-4 converges
+* I(OUTP) to about 0.01 nA at the point where the code has just changed.
+.option klu method=gear maxord=1 trtol=1000 reltol=1e-4
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,37 +15,24 @@ voutp outp 0 1.5
 voutn outn 0 1.5
 
 * CODE
-* The code steps up by one every 0.5 us in one transient, with 20 ns edges, and I(OUTP) is read
-* 0.45 us into each step. Steps of 1 us give the same currents within 0.2 nA on the extracted
-* netlist at tt. A DC sweep of the code fails to converge at some steps on the extracted netlist,
-* and its fallback leaves the operating point short of equilibrium.
-vd1 d1 0 pwl(0 0 500n 0 520n {vdd})
-vd2 d2 0 pwl(0 0 1000n 0 1020n {vdd})
-vd3 d3 0 pwl(0 0 1500n 0 1520n {vdd})
-vd4 d4 0 pwl(0 0 2000n 0 2020n {vdd})
-vd5 d5 0 pwl(0 0 2500n 0 2520n {vdd})
-vd6 d6 0 pwl(0 0 3000n 0 3020n {vdd})
-vd7 d7 0 pwl(0 0 3500n 0 3520n {vdd})
-vd8 d8 0 pwl(0 0 4000n 0 4020n {vdd})
+* Code k is reached at k s and read there. Code 0 is the operating point at 0 s.
+vd1 d1 0 pwl(0 0 1 {vdd})
+vd2 d2 0 pwl(0 0 1 0 2 {vdd})
+vd3 d3 0 pwl(0 0 2 0 3 {vdd})
+vd4 d4 0 pwl(0 0 3 0 4 {vdd})
+vd5 d5 0 pwl(0 0 4 0 5 {vdd})
+vd6 d6 0 pwl(0 0 5 0 6 {vdd})
+vd7 d7 0 pwl(0 0 6 0 7 {vdd})
+vd8 d8 0 pwl(0 0 7 0 8 {vdd})
 
 xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 
 .control
-tran 10n 4.45u 0 100n
-* Code k is read at 0.45 us + k 0.5 us, point 45 + 50 k of the 10 ns grid.
+tran 1 8 0 1
+* Every whole second is a corner of the code sources, so it is a time point of the run.
 linearize i(voutp)
-let current = i(voutp)
-let outp0 = current[45]
-let outp1 = current[95]
-let outp2 = current[145]
-let outp3 = current[195]
-let outp4 = current[245]
-let outp5 = current[295]
-let outp6 = current[345]
-let outp7 = current[395]
-let outp8 = current[445]
-compose code values 0 1 2 3 4 5 6 7 8
-compose outp values outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8
+let outp = i(voutp)
+compose code start=0 stop=8 step=1
 setscale code
 set wr_singlescale
 set wr_vecnames

@@ -16,8 +16,10 @@ ed d 0 vdd 0 1
 xdut vdd vss iref d d d d d d d d outp outn csdac9
 
 .control
-* A step of at most 5 ns is fine enough for a start-up time of hundreds of ns.
-tran 1n 8u 0 5n
+* A step of at most 10 ns is fine enough for a start-up time of hundreds of ns. The run ends
+* 2 us after IREF arrives, so that the last tenth of it, which must hold still, starts well after
+* the slowest start-up at the crossings (539 ns at ss_cold).
+tran 1n 4u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata startup_outp.txt i(voutp) i(viref)

@@ -62,8 +62,8 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
    * - S4
      - The compliance bench swept OUTP only, so the OUTN switch and its path were never judged.
      - medium
-     - benches/compliance.sp sweeps each unit into OUTP and into OUTN, and unit_shift_pct is the worse of the two. The sweep is now one slow transient ramp per unit, which the extracted netlist with wire resistance needs to run in seconds.
-     - Rows compliance and compliance_mismatch. tests/test_benches.py, test_compliance_outn_alone_just_past_one_percent, test_compliance_worse_output_in_both_orders, test_compliance_outn_against_hand_calculation, and test_compliance_ramp_against_dc_sweeps (the ramp against plain dc sweeps of the schematic at tt, 0.1168 % against 0.1167 %).
+     - benches/compliance.sp sweeps each unit into OUTP and into OUTN, and unit_shift_pct is the worse of the two. The sweep steps each output through 0.5 V, 1.5 V and 2.5 V in a transient whose steps of 1 s make every time point an operating point (doc/ci-time.md, Benches).
+     - Rows compliance and compliance_mismatch. tests/test_benches.py, test_compliance_outn_alone_just_past_one_percent, test_compliance_worse_output_in_both_orders, test_compliance_outn_against_hand_calculation, and test_compliance_steps_against_dc_sweeps (the bench against plain dc sweeps of the schematic at tt, 0.1157 % for both).
 
 Checks of the drawn array
 -------------------------

@@ -130,18 +130,21 @@ def sweep(current, slope):
 
 
 def compliance_rows(outp, outn):
-    """Rows of a compliance run: segment k sweeps unit k into OUTP, then unit k - 8 into OUTN."""
+    """Rows of a compliance run: segment k sweeps unit k into OUTP, then unit k - 8 into OUTN.
+
+    A row inside each steering change carries a fractional segment and must be left out.
+    """
     rows = []
     time = 0.0
     for segment, sweep_rows in enumerate(outp + outn, start=1):
         into_outp = segment <= 8
-        rows.append([time, 0.0, segment, 1.5, 70e-6, 1.5, 70e-6])
+        rows.append([time, segment - 0.5, 1.5, 70e-6, 1.5, 70e-6])
         for voltage, current in sweep_rows:
-            time += 1e-3
+            time += 1.0
             if into_outp:
-                rows.append([time, 1.0, segment, voltage, current, 1.5, 70e-6])
+                rows.append([time, segment, voltage, current, 1.5, 70e-6])
             else:
-                rows.append([time, 1.0, segment, 1.5, 70e-6, voltage, current])
+                rows.append([time, segment, 1.5, 70e-6, voltage, current])
     return rows
 
 
@@ -220,6 +223,27 @@ def test_compliance_outn_against_hand_calculation(tmp_path, capsys):
     assert values["unit_shift_pct"] == pytest.approx(0.59809, abs=1e-5)
 
 
+@pytest.mark.parametrize("falling", [2, 5])
+def test_compliance_sweep_down_reads_as_up(tmp_path, capsys, falling):
+    # The deck sweeps up and down in turn, so one unit read from 2.5 V down to 0.5 V must give the
+    # figure of the same unit read upwards.
+    outp = flat()
+    outp[falling] = linear(0.7)[::-1]
+    values = compliance_figures(write_compliance(tmp_path, outp, flat()), capsys)
+    assert values["unit_shift_outp_pct"] == pytest.approx(0.7, rel=1e-5)
+
+
+def test_compliance_rows_inside_a_steering_change_are_left_out(tmp_path, capsys):
+    rows = compliance_rows(flat(), flat())
+    changing = [row for row in rows if row[1] != round(row[1])]
+    assert len(changing) == 16
+    for row in changing:
+        row[3] = row[5] = 1e-3
+    write_rows(tmp_path, rows)
+    values = compliance_figures(tmp_path, capsys)
+    assert values["unit_shift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_compliance_signoff_folder(tmp_path, capsys, monkeypatch):
     write_compliance(tmp_path, flat(), flat())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -251,10 +275,11 @@ BAD_COMPLIANCE = {
     "two runs": lambda folder: (folder / compliance_post.FILE_NAME).write_text(
         (folder / compliance_post.FILE_NAME).read_text() * 2),
     "wrong header": lambda folder: write_rows(folder, compliance_rows(flat(), flat()),
-                                              [name.replace("gate", "window") for name in compliance_post.COLUMNS]),
-    "outn seven sweeps": rows_changed(lambda rows: [row for row in rows if row[2] != 16]),
-    "segment seventeen": rows_changed(lambda rows: rows + [[1.0, 1.0, 17, 0.5, 1e-5, 1.5, 7e-5]]),
+                                              [name.replace("segment", "window") for name in compliance_post.COLUMNS]),
+    "outn seven sweeps": rows_changed(lambda rows: [row for row in rows if row[1] != 16]),
+    "segment seventeen": rows_changed(lambda rows: rows + [[1.0, 17, 0.5, 1e-5, 1.5, 7e-5]]),
     "outn short sweep": outn_unit(5, sweep(10e-6, 0.0)[:2]),
+    "outn sweep short of 2.5 V": outn_unit(5, sweep(10e-6, 0.0)[:4]),
     "outn sweep out of order": outn_unit(5, [sweep(10e-6, 0.0)[index] for index in (0, 2, 1, 3, 4)]),
     "outn dead unit": outn_unit(5, sweep(0.0, 0.0)),
     "outn reversed current": outn_unit(5, sweep(-10e-6, 0.001)),
@@ -458,13 +483,13 @@ end
 
 
 @pytest.mark.spice
-def test_compliance_ramp_against_dc_sweeps(tmp_path, figure):
-    # The bench sweeps each output with a slow ramp in one transient. Plain dc sweeps of the same
-    # schematic, our own run with the kit's tt models, must give the same figures.
+def test_compliance_steps_against_dc_sweeps(tmp_path, figure):
+    # The bench steps each output through 0.5 V, 1.5 V and 2.5 V in one transient. Plain dc sweeps
+    # of the same schematic, our own run with the kit's tt models, must give the same figures.
     from blocks.csdac9.sizing import ngspice
     from wrdata import read_blocks
 
-    ramp = signoff_sim("compliance", "tt", tmp_path / "signoff", "--schematic", "--samples", "0")
+    steps = signoff_sim("compliance", "tt", tmp_path / "signoff", "--schematic", "--samples", "0")
     inputs = "\n".join(f"ed{unit} d{unit} 0 vdd 0 0" for unit in range(1, 9))
     deck = DC_COMPLIANCE.format(top=deck_top(), inputs=inputs)
     ngspice(deck, tmp_path / "dc")
@@ -472,10 +497,10 @@ def test_compliance_ramp_against_dc_sweeps(tmp_path, figure):
     for output in ("outp", "outn"):
         blocks = read_blocks(tmp_path / "dc" / f"sweep_{output}.txt", ["v-sweep", f"i(v{output})"])
         sweeps[output] = max(compliance_post.unit_shifts(blocks, output))
-    figure(f"tt schematic compliance: ramp OUTP {ramp['unit_shift_outp_pct']:.4f} %, OUTN "
-           f"{ramp['unit_shift_outn_pct']:.4f} %; dc sweeps OUTP {sweeps['outp']:.4f} %, OUTN {sweeps['outn']:.4f} %")
+    figure(f"tt schematic compliance: bench OUTP {steps['unit_shift_outp_pct']:.4f} %, OUTN "
+           f"{steps['unit_shift_outn_pct']:.4f} %; dc sweeps OUTP {sweeps['outp']:.4f} %, OUTN {sweeps['outn']:.4f} %")
     for output in ("outp", "outn"):
-        assert ramp[f"unit_shift_{output}_pct"] == pytest.approx(sweeps[output], abs=0.01)
+        assert steps[f"unit_shift_{output}_pct"] == pytest.approx(sweeps[output], abs=0.01)
 
 
 # STATIC TRANSFER AGAINST A DC SWEEP

@@ -127,31 +127,38 @@ def write_transfer(path, units):
 
 def test_bench_prints_the_gain(tmp_path, capsys):
     units = monte_carlo_units()
-    assert dem.main(["--currents", str(write_transfer(tmp_path / "dc_outp.txt", units))]) == 0
+    assert dem.main(["dem.py", str(write_transfer(tmp_path / "dc_outp.txt", units))]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith("inband_gain_db = ")
     assert float(printed.split("=")[1]) == pytest.approx(loop.inband_gain_db(units), abs=1e-4)
 
 
 def test_ideal_units_give_no_figure(tmp_path, capsys):
-    assert dem.main(["--currents", str(write_transfer(tmp_path / "dc_outp.txt", [10.0] * 8))]) == 1
+    assert dem.main(["dem.py", str(write_transfer(tmp_path / "dc_outp.txt", [10.0] * 8))]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "units are equal" in captured.err
 
 
 def test_missing_or_garbled_currents_fail(tmp_path, capsys):
-    assert dem.main(["--currents", str(tmp_path / "none.txt")]) == 1
+    assert dem.main(["dem.py", str(tmp_path / "none.txt")]) == 1
     garbled = write_transfer(tmp_path / "dc_outp.txt", monte_carlo_units())
     garbled.write_text(garbled.read_text().replace("e-05", "x-05", 1))
-    assert dem.main(["--currents", str(garbled)]) == 1
+    assert dem.main(["dem.py", str(garbled)]) == 1
     assert capsys.readouterr().out == ""
 
 
-def test_bench_outside_signoff_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+def test_bench_reads_the_signoff_folder(tmp_path, capsys, monkeypatch):
+    write_transfer(tmp_path / "dc_outp.txt", monte_carlo_units())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert dem.main([]) == 1
-    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+    assert dem.main(["dem.py"]) == 0
+    assert capsys.readouterr().out.startswith("inband_gain_db = ")
+
+
+def test_empty_signoff_folder_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dem.main(["dem.py"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "missing" in captured.err
 
 
 # SPREAD OVER DRAWS
