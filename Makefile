@@ -67,10 +67,13 @@ test: all check-layout encoder
 	$(PYTHON) -m pytest -q -rxX
 
 # SIGNOFF
+# The run folders lie outside the project where SIGNOFF_FOLDERS says so, so that the faults of one
+# configuration, which copy the project, leave out the runs of another that goes on beside it.
+SIGNOFF_FOLDERS ?= build/signoff
 signoff: all
-	signoff run signoff/csdac9.toml
+	signoff run signoff/csdac9.toml --out $(SIGNOFF_FOLDERS)/csdac9
 signoff-primitives: all
-	signoff run signoff/primitives.toml
+	signoff run signoff/primitives.toml --out $(SIGNOFF_FOLDERS)/primitives
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance
@@ -82,10 +85,12 @@ crossings: all
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings_values.csv
 
 # DATASHEET
-# From the last signoff run in build/signoff/csdac9 and its own runs for the curves.
+# From the last signoff run in build/signoff/csdac9 and its own runs for the curves. The compliance
+# curves take steps of 0.05 s, where the bench takes 1 s and reads three output levels.
+CURVE_STEP = 0.05
 datasheet: all
 	signoff sim signoff/csdac9.toml dc --corner tt,ss_hot,ff_cold --out build/datasheet/dc
-	signoff sim signoff/csdac9.toml compliance --corner ss_hot --samples 0 --out build/datasheet/compliance
+	signoff sim signoff/csdac9.toml compliance --corner ss_hot --samples 0 --at step=$(CURVE_STEP) --out build/datasheet/compliance
 	signoff sim signoff/csdac9.toml settle --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/settle
 	signoff sim signoff/csdac9.toml startup --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/startup
 	$(PYTHON) doc/datasheet.py

@@ -16,10 +16,10 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make crossings` | runs every bench once at the six crossings of signoff/csdac9_crossings.toml, and compliance over 40 samples at two of them, outside CI |
 | `make datasheet` | writes doc/datasheet.md and doc/img/ from the last sign-off run and its own `signoff sim` runs |
 | `make test` | builds as `make` does, runs `make check-layout` and `make encoder`, then runs the tests with pytest |
-| `make signoff` | `signoff run signoff/csdac9.toml` on what was just built |
-| `make signoff-primitives` | `signoff run signoff/primitives.toml` on the test cells of the mirror and the differential pair |
+| `make signoff` | `signoff run signoff/csdac9.toml` on what was just built, into build/signoff/csdac9 or the folder that SIGNOFF_FOLDERS names |
+| `make signoff-primitives` | `signoff run signoff/primitives.toml` on the test cells of the mirror and the differential pair, into build/signoff/primitives or the folder that SIGNOFF_FOLDERS names |
 
-The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make`, `make test`, `make signoff` and `make signoff-primitives` and prints signoff/pending.
+The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff` with `make signoff-primitives` beside it at the lowest priority, and prints signoff/pending and the time of each part. It puts both sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
 
 ## Sign-off
 
