@@ -35,6 +35,8 @@ OUTPUT = Path("doc/datasheet.md")
 IMAGES = Path("doc/img")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WORST_CORNER = "ss_hot"
+# Longest step of the compliance curves in s, as the Makefile's datasheet target asks for it
+CURVE_STEP = "0.05"
 UNITS = ("", "uA", "LSB", "%", "ns", "dB")
 VALUE_COLUMNS = ["row", "where", "value", "unit"]
 CROSSING_COLUMNS = ["crossing", "row", "value", "unit"]
@@ -43,7 +45,7 @@ LSB_VOLTS = settle_post.LSB
 CELLS = ("csdac9_seg", "csdac9_slice", "csdac9_bias", "csdac9_array", "csdac9")
 SIM_ARGUMENTS = {
     "dc": "--corner tt,ss_hot,ff_cold",
-    "compliance": "--corner ss_hot --samples 0",
+    "compliance": f"--corner ss_hot --samples 0 --at step={CURVE_STEP}",
     "settle": "--corner tt,ss_hot,ff_cold --samples 0",
     "startup": "--corner tt,ss_hot,ff_cold --samples 0",
 }
@@ -123,6 +125,11 @@ def spec_rows(config):
             raise DatasheetError(f"row {entry['name']} is in '{unit}', which the datasheet can't read")
         if "min" not in entry and "max" not in entry:
             raise DatasheetError(f"row {entry['name']} has no limit")
+        for key in ("min", "max"):
+            if key in entry and not is_number(entry[key]):
+                raise DatasheetError(f"row {entry['name']} has {key} = {entry[key]!r}, not a finite number")
+        if "min" in entry and "max" in entry and not entry["min"] < entry["max"]:
+            raise DatasheetError(f"row {entry['name']} has min {entry['min']:g} not below max {entry['max']:g}")
         rows.append(Row(entry["name"], entry.get("about", entry["name"]), unit, entry.get("min"), entry.get("max"),
                         bool(entry.get("stretch", False)), int(entry.get("samples", 0))))
     if not rows:
@@ -131,6 +138,10 @@ def spec_rows(config):
 
 
 # SIGN-OFF RESULTS
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
 
 def number(text, where):
     try:
@@ -209,17 +220,23 @@ def read_status(path):
 
 
 def margin(value, minimum=None, maximum=None):
-    """Percent of the limit by which value lies inside it, the smaller of two limits, negative past one."""
-    margins = []
-    for limit, sign in ((maximum, 1), (minimum, -1)):
-        if limit is None:
-            continue
-        if limit == 0:
-            raise DatasheetError("a margin in percent of a limit of zero has no value")
-        margins.append(sign * (limit - value) / abs(limit) * 100)
-    if not margins:
+    """Percent by which value lies inside its limits, of the half band with two limits or of the limit with one."""
+    if not is_number(value):
+        raise DatasheetError(f"a margin needs a finite value, not {value!r}")
+    for name, limit in (("lower limit", minimum), ("upper limit", maximum)):
+        if limit is not None and not is_number(limit):
+            raise DatasheetError(f"a margin needs a finite {name}, not {limit!r}")
+    if minimum is not None and maximum is not None:
+        half = (maximum - minimum) / 2
+        if not half > 0:
+            raise DatasheetError(f"the limits {minimum:g} to {maximum:g} hold no band to take a margin in")
+        return min(value - minimum, maximum - value) / half * 100
+    if minimum is None and maximum is None:
         raise DatasheetError("a row without a limit has no margin")
-    return min(margins)
+    limit, sign = (maximum, 1) if minimum is None else (minimum, -1)
+    if limit == 0:
+        raise DatasheetError("a margin in percent of a limit of zero has no value")
+    return sign * (limit - value) / abs(limit) * 100
 
 
 def worst(values, minimum=None, maximum=None):
@@ -492,7 +509,7 @@ def plot_crossings(crossings, rows, path, source):
         axis.plot(x, y, "o", markersize=4, label=crossing)
     axis.axhline(0, color="black", linewidth=0.8)
     axis.set_xticks(range(len(names)), names, rotation=30, ha="right")
-    axis.set(ylabel="margin to the limit, % of the limit", title="rows at the crossings")
+    axis.set(ylabel="margin %, of the half band\nor of a single limit", title="rows at the crossings")
     axis.legend(fontsize=7, ncols=3)
     save(figure, path, source)
     return drawn
@@ -761,7 +778,10 @@ The supply is 3.3 V +/- 10 %. The reference current is 40 uA, sunk from IREF, wh
 
 ## Specification
 
-Each row gives its worst value over the corners and samples that signoff ran, where that value was found, and its margin in percent of the limit. The margin of a row with a lower and an upper limit is the smaller of the two. A stretch row gates nothing.
+Each row gives its worst value over the corners and samples that signoff ran, where that value was found, and its margin. The worst value is the one with the least margin, and a value past a limit has a negative margin. A stretch row gates nothing.
+
+- A row with one limit takes its margin in percent of that limit.
+- A row with a lower and an upper limit takes its margin against its half band, the distance from the centre of the band to either limit. The margin is the distance from the value to the nearer limit in percent of the half band, so a value at the centre has 100 % and a value at either limit has 0 %. We don't take it in percent of the limit, since that makes a value well inside a narrow band read as nearly failing.
 
 {spec_table(c['results'])}
 
@@ -817,7 +837,8 @@ def crossing_section(crossings, rows, path, picture, link, source):
     if crossings is None:
         return f"The crossings have not been run: {path} does not exist, so this datasheet has no crossing values.", None
     drawn = plot_crossings(crossings, rows, picture, source)
-    text = (f"The values come from {path}. Each row is shown at each crossing by its worst value there.\n\n"
+    text = (f"The values come from {path}. Each row is shown at each crossing by its worst value there, "
+            "with its margin taken as in the specification table.\n\n"
             f"![Margins at the crossings]({link})\n\n{crossing_table(crossings, rows)}")
     return text, drawn
 
@@ -841,7 +862,8 @@ def generate(arguments):
                                       ("startup", startup_post.FILE_NAME, ["time", "i(voutp)", "i(viref)"])):
         transients[bench] = {run.name: measured(read_run, run / file_name, columns)
                              for corner in CORNERS for run in bench_runs(sims / bench / "spec" / bench, corner, 0)}
-    compliance = bench_runs(sims / "compliance/spec/compliance", WORST_CORNER, 0)[0] / compliance_post.FILE_NAME
+    compliance_run = bench_runs(sims / "compliance/spec/compliance", f"{WORST_CORNER}_step_{CURVE_STEP}", 0)[0]
+    compliance = compliance_run / compliance_post.FILE_NAME
     figures = area_figures(arguments.sizing)
     gate, areas = area_table(report["areas"], figures)
     output, images = Path(arguments.output), Path(arguments.images)

@@ -77,11 +77,12 @@ def test_garbled_values_fail_and_write_nothing(tmp_path, signoff, capsys, damage
     assert not output.exists() and not images.exists()
 
 
-def test_row_without_value_fails(tmp_path, signoff, capsys):
-    drop_lines(signoff / "spec/values.csv", "settling,")
+@pytest.mark.parametrize("name", ["settling", "full_scale"])
+def test_row_without_value_fails(tmp_path, signoff, capsys, name):
+    drop_lines(signoff / "spec/values.csv", f"{name},")
     code, output, _ = run(tmp_path, signoff)
     assert code == 1
-    assert "holds no value of row settling" in capsys.readouterr().err
+    assert f"holds no value of row {name}" in capsys.readouterr().err
     assert not output.exists()
 
 
@@ -131,18 +132,70 @@ def test_missing_sims_fail(tmp_path, signoff, capsys):
     (200.1, None, 200.0, -0.05),
     (15.03, 15.0, None, 0.2),
     (14.97, 15.0, None, -0.2),
-    (83.916, 76.0, 84.0, 0.1),
-    (84.084, 76.0, 84.0, -0.1),
-    (76.076, 76.0, 84.0, 0.1),
-    (75.924, 76.0, 84.0, -0.1),
+    (83.996, 76.0, 84.0, 0.1),
+    (84.004, 76.0, 84.0, -0.1),
+    (76.004, 76.0, 84.0, 0.1),
+    (75.996, 76.0, 84.0, -0.1),
 ])
 def test_margin_just_inside_and_just_past_each_limit(number, minimum, maximum, expected):
+    assert datasheet.margin(number, minimum, maximum) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("number, expected", [
+    (80.0, 100.0),
+    (80.67, 83.25),
+    (79.33, 83.25),
+    (76.0, 0.0),
+    (84.0, 0.0),
+    (72.0, -100.0),
+    (88.0, -100.0),
+])
+def test_margin_of_a_two_sided_row_is_in_its_half_band(number, expected):
+    assert datasheet.margin(number, 76.0, 84.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("number, minimum, maximum, expected", [
+    (150.0, None, 200.0, 25.0),
+    (-50.0, None, 200.0, 125.0),
+    (20.0, 15.0, None, 100 / 3),
+    (-0.5, None, -1.0, -50.0),
+])
+def test_margin_of_a_one_sided_row_is_in_its_limit(number, minimum, maximum, expected):
     assert datasheet.margin(number, minimum, maximum) == pytest.approx(expected)
 
 
 def test_margin_of_a_row_without_limit_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.margin(1.0)
+
+
+@pytest.mark.parametrize("number, minimum, maximum, message", [
+    (80.0, 84.0, 76.0, "hold no band"),
+    (80.0, 80.0, 80.0, "hold no band"),
+    (float("nan"), 76.0, 84.0, "finite value"),
+    (float("inf"), None, 200.0, "finite value"),
+    (None, 76.0, 84.0, "finite value"),
+    ("80.67", 76.0, 84.0, "finite value"),
+    (80.0, float("nan"), 84.0, "finite lower limit"),
+    (80.0, 76.0, float("inf"), "finite upper limit"),
+    (1.0, 0.0, None, "limit of zero"),
+])
+def test_margin_of_garbled_input_fails(number, minimum, maximum, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.margin(number, minimum, maximum)
+
+
+@pytest.mark.parametrize("limits, message", [
+    ({"min": 84.0, "max": 76.0}, "min 84 not below max 76"),
+    ({"min": 80.0, "max": 80.0}, "min 80 not below max 80"),
+    ({"min": "76", "max": 84.0}, "min = '76', not a finite number"),
+    ({"max": float("nan")}, "max = nan, not a finite number"),
+    ({"min": True}, "min = True, not a finite number"),
+])
+def test_garbled_limits_fail(limits, message):
+    config = {"spec": [{"name": "full_scale", "figure": "dc.full_scale", "unit": "uA", **limits}]}
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.spec_rows(config)
 
 
 @pytest.mark.parametrize("values", [
@@ -170,10 +223,40 @@ def test_worst_of_a_two_sided_row_is_nearest_its_limit(values):
     assert datasheet.worst(values, 76.0, 84.0).corner == "tt"
 
 
+@pytest.mark.parametrize("values", [
+    [value("tt", 83.89), value("ff_cold", 76.1)],
+    [value("ff_cold", 76.1), value("tt", 83.89)],
+])
+def test_worst_of_a_two_sided_row_goes_by_distance_not_by_percent_of_the_limit(values):
+    # In percent of the limit 83.89 would be the worst, at 0.131 % against 0.132 %.
+    assert datasheet.worst(values, 76.0, 84.0).corner == "ff_cold"
+
+
+@pytest.mark.parametrize("numbers, expected", [
+    ((80.5, 82.0), 82.0),
+    ((82.0, 80.5), 82.0),
+    ((78.0, 77.0), 77.0),
+    ((77.0, 78.0), 77.0),
+    ((84.2, 76.1), 84.2),
+    ((76.1, 84.2), 84.2),
+    ((75.9, 84.05), 75.9),
+    ((84.05, 75.9), 75.9),
+])
+def test_worst_of_a_two_sided_row_in_both_orders(numbers, expected):
+    values = [value(f"corner {index}", number) for index, number in enumerate(numbers)]
+    assert datasheet.worst(values, 76.0, 84.0).value == expected
+
+
+def test_worst_of_no_values_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no values"):
+        datasheet.worst([], 76.0, 84.0)
+
+
 def test_sign_off_rows_of_the_fixture(signoff):
     found = {result.row.name: result for result in read(signoff)}
     assert (found["full_scale"].worst.where, found["full_scale"].margin) == ("ff_cold sample 16", pytest.approx(
-        (84.0 - 80.6699) / 84.0 * 100))
+        (84.0 - 80.6699) / 4.0 * 100))
+    assert found["settling"].margin == pytest.approx((200.0 - 33.8343) / 200.0 * 100)
     assert found["compliance_mismatch"].worst.where == "ss_hot sample 36"
     assert found["unit_sigma_3"].worst.corner == "ff_cold"
     assert found["dem_gain"].worst.where == "tt sample 9" and found["dem_gain"].row.stretch
@@ -209,7 +292,9 @@ def test_crossings_plot_their_margins(tmp_path):
     text, drawn = datasheet.crossing_section(crossings, rows(), "crossings_values.csv", tmp_path / "crossings.png",
                                              "img/crossings.png", "test")
     assert drawn["compliance"]["ff_hot_low"] == pytest.approx(48.0)
-    assert drawn["full_scale"]["ss_cold"] == pytest.approx((79.2 - 76.0) / 76.0 * 100)
+    assert drawn["full_scale"]["ss_cold"] == pytest.approx((79.2 - 76.0) / 4.0 * 100)
+    assert drawn["full_scale"]["ff_hot_low"] == pytest.approx((84.0 - 80.9) / 4.0 * 100)
+    assert "| full_scale | at least 76 and at most 84 | uA | ff_hot_low | 80.9 | 77.5 |" in text
     assert "| settling | at most 200 | ns | ss_cold | 41.5 | 79.2 |" in text
     assert (tmp_path / "crossings.png").stat().st_size > 0
 
