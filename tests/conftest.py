@@ -1,4 +1,5 @@
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,6 +9,17 @@ ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
+BUILD_PARTS = ("blocks", "cusplace", "benches", "signoff", "Makefile", "pyproject.toml")
+
+
+def copy_project(folder):
+    """What a build of the project reads, copied into folder, as a place to plant a fault."""
+    for part in BUILD_PARTS:
+        if (ROOT / part).is_dir():
+            shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(ROOT / part, folder / part)
+    return folder
 
 
 FIGURES = []

@@ -8,13 +8,12 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, copy_project
 from cusplace.tech import load
 
 pytestmark = pytest.mark.spice
 
 FAULT = ROOT / "tests" / "faults" / "compliance_cliff.patch"
-COPIED = ("blocks", "cusplace", "signoff", "benches", "pyproject.toml", "Makefile")
 WIDENING = 5
 # Only a guard against a hung run. The sizing and the bias cell's layout take seconds.
 HANG = 900
@@ -63,12 +62,7 @@ def patched(tmp_path_factory):
     """What the build needs, copied, with the fault applied, sized, written and drawn."""
     for tool in ("patch", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    copy = tmp_path_factory.mktemp("compliance_cliff")
-    for name in COPIED:
-        if (ROOT / name).is_dir():
-            shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(ROOT / name, copy / name)
+    copy = copy_project(tmp_path_factory.mktemp("compliance_cliff"))
     done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)], cwd=copy,
                           capture_output=True, text=True)
     if done.returncode != 0:

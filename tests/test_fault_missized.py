@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -9,12 +8,11 @@ import klayout.db as db
 import pytest
 
 import dc_post
-from conftest import ROOT
+from conftest import ROOT, copy_project
 from cusplace import check
 
 PATCH = ROOT / "tests" / "faults" / "unit_missized.patch"
 NARROW = 0.35
-BUILD_PARTS = ("blocks", "cusplace", "benches", "signoff", "Makefile", "pyproject.toml")
 
 
 # INL OF THE PREDICTED TRANSFER
@@ -44,13 +42,7 @@ def test_chosen_width_gives_inl_past_half_an_lsb():
 
 @pytest.fixture(scope="module")
 def patched(design, tmp_path_factory):
-    copy = tmp_path_factory.mktemp("missized")
-    for part in BUILD_PARTS:
-        source = ROOT / part
-        if source.is_dir():
-            shutil.copytree(source, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy(source, copy / part)
+    copy = copy_project(tmp_path_factory.mktemp("missized"))
     done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
     assert done.returncode == 0, f"the patch no longer applies: {done.stdout}{done.stderr}"
     (copy / "build").mkdir()

@@ -88,6 +88,19 @@ tests/test_primitive_benches.py compares each figure once with a hand number and
 - The mirror's ratio sigma over the same 40 samples is 0.624 % against 0.504 % predicted, 24 % off, and the test is kept as a listed miss (xfail). signoff's seeds 2 and 3 give 0.467 % and 0.475 %, and 400 draws in one deck of our own give 0.513 %, so these 40 draws sit high.
 - The post scripts fail on a missing, empty or garbled file, and a value just past each locked limit fails its row.
 
+## Planted faults
+
+signoff/primitives.toml plants two circuit faults. Each is a patch that draws one segment of a test cell wider, in the schematic and in the layout alike, so that DRC and LVS pass and only the figure moves. The faults check applies each patch to a copy of the project, runs `make primitives` there and simulates the one row that must fail. The notes "The planted wide mirror output" and "The planted wide pair segment" give the hand calculations.
+
+| Fault | Planted | Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| mirror_wide | output_1 of mirror_p4 at W 8.44 um, the other segments at 8.24 um | mirror_error | 0.2 % | 0.613 % | 0.632 % | 0.590 % |
+| diffpair_wide | a_1 of diffpair_n, on side A, at W 15.66 um, the other segments at 15.38 um | diffpair_offset | 0.1 mV | 0.394 mV | 0.507 mV | 0.316 mV |
+
+The figures are those of the extracted cells, from `signoff sim signoff/primitives.toml mirror --corner tt,ss_hot,ff_cold --samples 0` (and the same for diffpair) in a patched copy. By hand we expect 0.61 % at every corner for the mirror, and 0.381 mV, 0.490 mV and 0.305 mV for the pair, from the gm/ID of each corner in Sizing. The faults check of `signoff run signoff/primitives.toml -j 2`, pinned to two cores, on the change that adds this section read the same least and greatest values and caught both faults at all three corners. That run gave SIGNOFF PASS in 92 s, and its faults check took 7 s, both faults side by side.
+
+Neither array had room in its row pitch for a taller segment. The wider segment therefore sits lower, so that its gate rail lines up with the others' in its row, and the rows move apart to make room for it, by 0.1 um in the mirror and 0.25 um in the pair. tests/test_primitive_faults.py applies both patches to copies, checks that the netlist and the layout draw the one wider segment and that its extracted fingers sit on its own nets, runs DRC and LVS on the copies, and checks the hand calculation just inside and just past each limit.
+
 ## csdac9 bias
 
 csdac9_bias draws its NMOS mirror (M8, M9) with the mirror primitive as a 1:1 mirror of two half-width segments each (W 6.77 um, L 4 um, two fingers), the fewest that share one centroid. The schematic writes each of M8 and M9 as two such segments. The mirror stands below the PMOS row, turned half round so that its tracks face the channel, and the channel's met3 lanes reach its IN and OUT tracks.
