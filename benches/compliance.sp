@@ -16,42 +16,35 @@ iref iref vss 40u
 
 xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 
-* The run is sixteen segments of 3 s. Segment k sends unit k alone into OUTP for k = 1 to 8,
+* The run is sixteen segments of 2 s. Segment k sends unit k alone into OUTP for k = 1 to 8,
 * and unit k - 8 alone into OUTN for k = 9 to 16, with the other units in the other output at
 * 1.5 V. In the first second of a segment the steering changes and the output under test holds
-* the level where the last segment ended. It then moves to 1.5 V and on to the other end of
-* 0.5 V to 2.5 V, so that the sweeps run up and down in turn and no second is spent on a return.
-* vsegment counts the segments, and its value is fractional while the steering changes.
+* the level where the last segment ended. In the second it moves to the other end of 0.5 V to
+* 2.5 V, so that the sweeps run up and down in turn and no second is spent on a return. The steps
+* after each corner put five more points between the ends. vsegment counts the segments, and its
+* value is fractional while the steering changes.
 
 * INPUTS
-vd1 d1 0 pwl(0 {vdd} 3 {vdd} 4 0 27 0 28 {vdd})
-vd2 d2 0 pwl(0 0 3 0 4 {vdd} 6 {vdd} 7 0 24 0 25 {vdd} 27 {vdd} 28 0 30 0 31 {vdd})
-vd3 d3 0 pwl(0 0 6 0 7 {vdd} 9 {vdd} 10 0 24 0 25 {vdd} 30 {vdd} 31 0 33 0 34 {vdd})
-vd4 d4 0 pwl(0 0 9 0 10 {vdd} 12 {vdd} 13 0 24 0 25 {vdd} 33 {vdd} 34 0 36 0 37 {vdd})
-vd5 d5 0 pwl(0 0 12 0 13 {vdd} 15 {vdd} 16 0 24 0 25 {vdd} 36 {vdd} 37 0 39 0 40 {vdd})
-vd6 d6 0 pwl(0 0 15 0 16 {vdd} 18 {vdd} 19 0 24 0 25 {vdd} 39 {vdd} 40 0 42 0 43 {vdd})
-vd7 d7 0 pwl(0 0 18 0 19 {vdd} 21 {vdd} 22 0 24 0 25 {vdd} 42 {vdd} 43 0 45 0 46 {vdd})
-vd8 d8 0 pwl(0 0 21 0 22 {vdd} 45 {vdd} 46 0)
+vd1 d1 0 pwl(0 {vdd} 2 {vdd} 3 0 18 0 19 {vdd})
+vd2 d2 0 pwl(0 0 2 0 3 {vdd} 4 {vdd} 5 0 16 0 17 {vdd} 18 {vdd} 19 0 20 0 21 {vdd})
+vd3 d3 0 pwl(0 0 4 0 5 {vdd} 6 {vdd} 7 0 16 0 17 {vdd} 20 {vdd} 21 0 22 0 23 {vdd})
+vd4 d4 0 pwl(0 0 6 0 7 {vdd} 8 {vdd} 9 0 16 0 17 {vdd} 22 {vdd} 23 0 24 0 25 {vdd})
+vd5 d5 0 pwl(0 0 8 0 9 {vdd} 10 {vdd} 11 0 16 0 17 {vdd} 24 {vdd} 25 0 26 0 27 {vdd})
+vd6 d6 0 pwl(0 0 10 0 11 {vdd} 12 {vdd} 13 0 16 0 17 {vdd} 26 {vdd} 27 0 28 0 29 {vdd})
+vd7 d7 0 pwl(0 0 12 0 13 {vdd} 14 {vdd} 15 0 16 0 17 {vdd} 28 {vdd} 29 0 30 0 31 {vdd})
+vd8 d8 0 pwl(0 0 14 0 15 {vdd} 30 {vdd} 31 0)
 
 * OUTPUTS
-voutp outp 0 pwl(
-+ 0 0.5 1 0.5 2 1.5 3 2.5 4 2.5 5 1.5 6 0.5 7 0.5 8 1.5 9 2.5 10 2.5 11 1.5 12 0.5
-+ 13 0.5 14 1.5 15 2.5 16 2.5 17 1.5 18 0.5 19 0.5 20 1.5 21 2.5 22 2.5 23 1.5 24 0.5
-+ 25 1.5 48 1.5
-+ )
-voutn outn 0 pwl(
-+ 0 1.5 24 1.5 25 0.5 26 1.5 27 2.5 28 2.5 29 1.5 30 0.5 31 0.5 32 1.5 33 2.5 34 2.5
-+ 35 1.5 36 0.5 37 0.5 38 1.5 39 2.5 40 2.5 41 1.5 42 0.5 43 0.5 44 1.5 45 2.5 46 2.5
-+ 47 1.5 48 0.5
-+ )
+voutp outp 0 pwl(0 0.5 1 0.5 2 2.5 3 2.5 4 0.5 5 0.5 6 2.5 7 2.5 8 0.5 9 0.5 10 2.5 11 2.5 12 0.5 13 0.5 14 2.5
++ 15 2.5 16 0.5 17 1.5 32 1.5)
+voutn outn 0 pwl(0 1.5 16 1.5 17 0.5 18 2.5 19 2.5 20 0.5 21 0.5 22 2.5 23 2.5 24 0.5 25 0.5 26 2.5 27 2.5
++ 28 0.5 29 0.5 30 2.5 31 2.5 32 0.5)
 
 * MARKER
-vsegment segment 0 pwl(
-+ 0 1 3 1 4 2 6 2 7 3 9 3 10 4 12 4 13 5 15 5 16 6 18 6 19 7 21 7 22 8 24 8
-+ 25 9 27 9 28 10 30 10 31 11 33 11 34 12 36 12 37 13 39 13 40 14 42 14 43 15 45 15 46 16 48 16
-+ )
+vsegment segment 0 pwl(0 1 2 1 3 2 4 2 5 3 6 3 7 4 8 4 9 5 10 5 11 6 12 6 13 7 14 7 15 8 16 8 17 9 18 9 19 10
++ 20 10 21 11 22 11 23 12 24 12 25 13 26 13 27 14 28 14 29 15 30 15 31 16 32 16)
 
-.tran 1 48 0 {step}
+.tran 1 32 0 {step}
 
 .control
 run

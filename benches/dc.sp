@@ -15,15 +15,17 @@ voutp outp 0 1.5
 voutn outn 0 1.5
 
 * CODE
-* Code k is reached at k s and read there. Code 0 is the operating point at 0 s.
-vd1 d1 0 pwl(0 0 1 {vdd})
-vd2 d2 0 pwl(0 0 1 0 2 {vdd})
-vd3 d3 0 pwl(0 0 2 0 3 {vdd})
-vd4 d4 0 pwl(0 0 3 0 4 {vdd})
-vd5 d5 0 pwl(0 0 4 0 5 {vdd})
-vd6 d6 0 pwl(0 0 5 0 6 {vdd})
-vd7 d7 0 pwl(0 0 6 0 7 {vdd})
-vd8 d8 0 pwl(0 0 7 0 8 {vdd})
+* The run starts at code 8 and steps down, one unit a second, and code k is read at 8 - k s. The
+* operating point at code 0 takes gmin stepping at ss_hot and ff_cold, about 200 iterations more
+* than at code 8.
+vd1 d1 0 pwl(0 {vdd} 7 {vdd} 8 0)
+vd2 d2 0 pwl(0 {vdd} 6 {vdd} 7 0)
+vd3 d3 0 pwl(0 {vdd} 5 {vdd} 6 0)
+vd4 d4 0 pwl(0 {vdd} 4 {vdd} 5 0)
+vd5 d5 0 pwl(0 {vdd} 3 {vdd} 4 0)
+vd6 d6 0 pwl(0 {vdd} 2 {vdd} 3 0)
+vd7 d7 0 pwl(0 {vdd} 1 {vdd} 2 0)
+vd8 d8 0 pwl(0 {vdd} 1 0)
 
 xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 
@@ -31,8 +33,18 @@ xdut vdd vss iref d1 d2 d3 d4 d5 d6 d7 d8 outp outn csdac9
 tran 1 8 0 1
 * Every whole second is a corner of the code sources, so it is a time point of the run.
 linearize i(voutp)
-let outp = i(voutp)
-compose code start=0 stop=8 step=1
+let current = i(voutp)
+let outp0 = current[8]
+let outp1 = current[7]
+let outp2 = current[6]
+let outp3 = current[5]
+let outp4 = current[4]
+let outp5 = current[3]
+let outp6 = current[2]
+let outp7 = current[1]
+let outp8 = current[0]
+compose code values 0 1 2 3 4 5 6 7 8
+compose outp values outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8
 setscale code
 set wr_singlescale
 set wr_vecnames
