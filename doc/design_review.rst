@@ -43,7 +43,7 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
      - The 15 dB in-band DEM target is missed on about one sample in five with first-order shaping.
      - medium
      - The row is stretch and takes the worst sample against the end-point line.
-     - The dem bench (doc/dem.md): 13.5 dB worst, 20.3 dB median and 27.6 dB best over 40 extracted samples at tt, 1 of 40 below 15 dB. tests/test_dem.py, test_encoder_shapes_first_order_and_random_selection_does_not, and test_gain_spread_over_1000_draws (14 % below 15 dB in the behavioural loop). A second-order tree is a later stage.
+     - The dem bench (doc/dem.md): 9.56 dB worst, 20.6 dB median and 28.1 dB best over 40 extracted samples at tt, 5 of 40 below 15 dB, in the sign-off run of b4b61cb. tests/test_dem.py, test_encoder_shapes_first_order_and_random_selection_does_not, and test_gain_spread_over_1000_draws (14 % below 15 dB in the behavioural loop). A second-order tree is a later stage.
    * - S1
      - The plan's bias stacked M5 on a replica of M1 with gate VBP, fed by a 10 uA NMOS mirror. Two equal current sources in series leave VBC to their output resistances, so 1 % of mismatch moves it by hundreds of millivolts. The compliance row has no mismatch samples, so such chips would pass every row.
      - high
@@ -86,3 +86,38 @@ The plan asks for a check of the array as drawn. ``make check-layout`` (cusplace
    * - Guard rings
      - the n-tap and p-tap rings around the array each one polygon with one hole, on their supply, with no run longer than 1 um without a tap contact
      - ring_open. test_ring_with_a_gap_fails (a 0.2 um gap on a side and at a corner, each ring) and test_ring_without_contacts_along_one_side_fails.
+
+Review of the next-release plan
+-------------------------------
+
+The plan's section on strdac16, csdac6s, the gradient study and the CI budget had a review of its own, findings N1 to N4. The plan and the locked specifications of both blocks were fixed for them before either block was begun. N2 is covered by this release. N1, N3 and N4 are covered with the blocks that they guard, which stand on signoff/pending as strdac16:* and csdac6s:* until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - csdac6s's dc bench stepping all 64 codes took 31.4 s a run on the extracted netlist, and 240 such runs would not fit CI.
+     - high
+     - The dc bench of csdac6s steps eleven states and builds the 64 codes from the unit currents. Its runs can use the DC continuation of csdac9's dc bench (doc/ci-time.md, Benches).
+     - With csdac6s, not built yet: a test that compares the eleven-state figures with one 64-code run, and the csdac6s line of doc/ci-time.md.
+   * - N2
+     - CI took 46 to 60 minutes on two cores before either block of the next release was added.
+     - high
+     - The dc and compliance benches are DC continuations, the settle and startup runs are shorter, the dem bench runs the dc deck, and the primitives' sign-off runs beside csdac9's faults (doc/ci-time.md).
+     - tests/test_bench_comparison.py holds each cheaper bench to the bench it replaced at ss_hot, with and without mismatch, and the dc bench to an operating point at each code. doc/ci-time.md gives each part's time from a clean clone pinned to two cores.
+   * - N3
+     - ngspice drops the temperature coefficient of the kit's voltage-dependent res_xhigh_po body, so signoff's string current has no temperature term.
+     - medium-high
+     - The row string_current is 14 uA to 30 uA. The sizing computes the string current with the kit's coefficients at every corner and crossing.
+     - With strdac16, not built yet: a sizing test against one run of the kit's separate ngspice library, and the crossings run.
+   * - N4
+     - The mismatch of res_xhigh_po in the combined library is larger than the plan took (0.0464 for the body and 0.063 / sqrt(W) for each head), so a 50 um^2 unit is 0.66 %.
+     - low
+     - Each unit is sized for 0.35 % or less, for example two parallel branches of two series segments.
+     - With strdac16, not built yet: rows inl and dnl over 40 samples at each corner, and a sizing test of the unit sigma against a 40-sample run within 20 %.

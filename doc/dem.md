@@ -15,26 +15,28 @@ The DAC models take the code stream of the loop with an ideal DAC. A DAC error i
 
 ## The bench
 
-The [[bench]] dem runs `python3 benches/dem.py` once for each sample that signoff asks for. It writes a short dc deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the extracted csdac9 of that sample, steps the code from 0 to 8 as the dc bench does, takes the eight unit currents from the steps, runs the loop and prints inband_gain_db. It exits non-zero when ngspice fails, when the currents can't be read, and when the units are equal, since the thermometer error is then zero and the ratio has no value.
+The [[bench]] dem runs the dc bench's deck, benches/dc.sp, on the extracted csdac9 of each sample that signoff asks for, and its post script benches/dem.py takes the eight unit currents from the code steps, runs the loop and prints inband_gain_db. The script exits non-zero when the currents can't be read and when the units are equal, since the thermometer error is then zero and the ratio has no value. signoff voids the run when ngspice fails.
 
 The row dem_gain asks for at least 15 dB over 40 Monte Carlo samples at tt. It is a stretch row and gates nothing.
 
 ## Results
 
-From `signoff sim signoff/csdac9.toml dem --corner tt -j 2` on the extracted csdac9 with wire resistance, which took 2 min 9 s:
+From the dem bench of the sign-off run of b4b61cb (`signoff run signoff/csdac9.toml` in .ci/run on a clean clone pinned to two cores), on the extracted csdac9 with wire resistance:
 
 | Figure | In-band gain dB | Sample |
 |---|---|---|
-| worst | 13.54 | 14 |
-| median (20th and 21st of 40) | 20.28 and 20.30 | 37 and 30 |
-| best | 27.59 | 22 |
-| below 15 dB | 1 of 40 | |
+| worst | 9.56 | 9 |
+| median (20th and 21st of 40) | 20.57 and 20.99 | 30 and 29 |
+| best | 28.14 | 18 |
+| below 15 dB | 5 of 40 | 9, 7, 17, 11 and 6 |
 
-![DAC error spectra of sample 37](dem_spectra.png)
+![DAC error spectra of sample 30](dem_spectra.png)
 
-The figure shows both errors for sample 37, the 20th of 40. doc/dem_spectra.py drew it from that sample's unit currents, doc/dem_median_dc_outp.txt, which is the dc file of its dem run. The thermometer error is the static INL pattern played by the sine, so it sits in harmonics of the sine. The encoder's error rises at 20 dB per decade, the first-order shaping of equation (6), and lies under the thermometer error up to about a third of the band edge.
+The figure shows both errors for sample 30, the 20th of 40. doc/dem_spectra.py drew it from that sample's unit currents, doc/dem_median_dc_outp.txt, which is the dc file of its dem run. The thermometer error is the static INL pattern played by the sine, so it sits in harmonics of the sine. The encoder's error rises at 20 dB per decade, the first-order shaping of equation (6), and lies under the thermometer error up to about a third of the band edge.
 
-The plan's review expected about one sample in five below 15 dB. The same loop on 1000 draws of eight independent units with 0.6 % sigma (tests/test_dem.py, test_gain_spread_over_1000_draws) puts 14 % of them below 15 dB, with a median of 20.2 dB. The gain is a ratio of two error powers that both scale with the mismatch squared, so it depends on the pattern of the eight units and not on their sigma. A sample falls low when its pattern puts little thermometer error in band against what the tree leaves, which depends on the differences between the paired units at each level of the tree. Under that model, 1 or fewer of 40 happens in 1.7 % of such runs, so our 40 samples were a kind draw, and about one chip in seven is expected below 15 dB. A second-order tree is the way past it and is a later stage.
+The plan's review expected about one sample in five below 15 dB. The same loop on 1000 draws of eight independent units with 0.6 % sigma (tests/test_dem.py, test_gain_spread_over_1000_draws) puts 14.2 % of them below 15 dB, with a median of 20.2 dB. The gain is a ratio of two error powers that both scale with the mismatch squared, so it depends on the pattern of the eight units and not on their sigma. A sample falls low when its pattern puts little thermometer error in band against what the tree leaves, which depends on the differences between the paired units at each level of the tree. Under that model 40 samples hold 5.7 below 15 dB on average, and 5 or more in 69 % of such sets, so our 5 of 40 is what the model expects, and about one chip in seven is expected below 15 dB. The row prints as missed with its worst sample and stands on signoff/pending as cusplace:stretch:dem_gain. A second-order tree is the way past it and is a later stage.
+
+The samples are those of the extracted csdac9 since fa0ee7d, which added the bias mirror's devices to the netlist, so signoff draws them afresh. The dem run of cdc83f3, before that, had 1 of 40 below 15 dB and its worst at 13.54 dB.
 
 ## Tests
 

@@ -107,10 +107,8 @@ csdac9_bias draws its NMOS mirror (M8, M9) with the mirror primitive as a 1:1 mi
 
 The bias grows from 114.51 x 32.11 um to 114.51 x 45.91 um, and csdac9 from 36579 um2 to 38685 um2, since the mirror brings its ring of twelve dummies and its own p-tap ring.
 
-With the mirror in the bias, the dc bench's DC sweep of the code stopped converging at some steps on the extracted csdac9 under signoff's HSPICE compatibility mode, and ngspice's fallback, a transient operating point, stopped short of equilibrium. At tt it gave 12.62 uA at code 1, where a fresh operating point without that mode gives 10.01 uA, so unit 1 read 12.6 uA and unit 2 7.4 uA. The same sweep with the bias drawn as before converges at every step. The dc bench, and the dem bench that uses its deck, now step the code in one transient, one code every 0.5 us, and read I(OUTP) 0.45 us into each step. On the schematic at tt the nine currents agree with a plain DC sweep within 0.004 nA (tests/test_benches.py), and on the extracted csdac9 at tt the unit spread is 0.0095 %, against 0.0092 % from the DC sweep before the change.
+With the mirror in the bias, the dc bench's DC sweep of the code stopped converging at some steps on the extracted csdac9 under signoff's HSPICE compatibility mode, and ngspice's fallback, a transient operating point, stopped short of equilibrium. At tt it gave 12.62 uA at code 1, where a fresh operating point without that mode gives 10.01 uA, so unit 1 read 12.6 uA and unit 2 7.4 uA. The same sweep with the bias drawn as before converges at every step. The dc bench, and the dem bench that uses its deck, then stepped the code in one transient, one code every 0.5 us, and read I(OUTP) 0.45 us into each step. On the schematic at tt the nine currents agreed with a plain DC sweep within 0.004 nA (tests/test_benches.py), and on the extracted csdac9 at tt the unit spread was 0.0095 %, against 0.0092 % from the DC sweep before the change. Both benches have since become DC continuations (doc/ci-time.md).
 
 ## CI time
 
-.ci/run on a clean clone of fa0ee7d, pinned to 2 cores, was green in 3789 s, over the 60 minutes that CI may take on 2 cores. The csdac9 spec rows took 2385 s of it and the planted faults 1096 s, and the compliance bench's 123 runs were about two thirds of the spec time. Other runs used the machine's other six cores for 27 of the 63 minutes (`make crossings` at the start, another CI run at the end).
-
-Since the commit that adds this section, the compliance bench writes its sweep at 500 us steps instead of 250 us, which gives 18 % fewer time points and the same figures within 0.0001 % at tt, and the dc bench's code steps have 20 ns edges, with 24 % fewer time points and the same currents within 0.2 nA.
+doc/ci-time.md gives the time of each part of CI on two cores and how the benches were made cheaper.
