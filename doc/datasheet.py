@@ -795,7 +795,7 @@ The band spans the {samples} mismatch samples at each corner and the line is the
 
 ![Unit currents against the output]({image('compliance.png')})
 
-Each unit is steered alone into one output while that output sweeps from 0.5 V to 2.5 V, at {WORST_CORNER} without mismatch (`{command('compliance')}`). The legend gives each unit's change over the sweep in percent of its mean, the figure that the compliance row judges.
+Each unit is steered alone into one output while that output sweeps from 0.5 V to 2.5 V, at {WORST_CORNER} without mismatch (`{command('compliance')}`). The legend gives each unit's change over the sweep in percent of its mean, the figure that the compliance row judges. The curves take steps of {CURVE_STEP} s where the bench takes 1 s, and they read the end at 2.5 V up to 0.2 nA higher, so their figures come a few thousandths of a percent under the bench's.
 
 ## Settling
 

@@ -1,0 +1,128 @@
+# CI time
+
+CI must end within 60 minutes on a machine with two cores, and the plan gives each part a line of its own so that strdac16 and csdac6s fit beside csdac9 (architecture, "Build and CI"). This note gives where the time went, what we changed, and the time of each part from a clean clone pinned to two cores.
+
+## Where the time went
+
+Every bench runs on the extracted csdac9 with wire resistance, a netlist of 15 000 lines with 13 269 resistors on 1 620 nodes and 315 transistors, the dummies among them. Two costs follow from it whatever the bench does.
+
+- Reading the netlist takes about 1.7 s of every run, before the first time point.
+- Each Newton iteration takes about 4 ms, about 1.7 ms to load the devices and 2.2 ms for KLU to factor the matrix. Most resistors sit in the VDD plate, where Magic ties each contact and terminal to many others, so the matrix fills in.
+
+A bench's time is therefore its number of Newton iterations, about three for each time point where nothing moves and up to ten where a code edge passes, plus 1.7 s. The benches before this change spent their points as follows. The figures come from one run of each, `ngspice -b run.sp` in a copy of its folder from a sign-off run of edca7ee, with `rusage all` added before `.endc`.
+
+| Bench | Runs in CI | Time points | Newton iterations | Where the points went |
+|---|---|---|---|---|
+| dc | 120, 40 more in dem, 120 more in unit_missized | 241 | 933 | Eight code edges of 20 ns, each a pair of breakpoints. After a breakpoint ngspice cuts the step to a tenth and doubles it back, so each edge took about 25 points, ten of them inside the edge, to reach the 100 ns cap again. |
+| compliance | 123 | 1358 | 4224 | Sixteen segments, each a 10 ns steering edge, a 20 us hold, a 10 ms ramp at the 500 us cap, a 10 us hold and a 20 us fall. The steering edge cuts the step to 1 ns, and 583 points went into climbing back out of it in the holds, against 444 on the ramps. |
+| settle | 3 | 8037 | 16534 | 8 us at a 1 ns cap, where about 100 points around each of the two edges decide the figure. |
+| startup | 3 | 1619 | 3458 | 8 us at a 5 ns cap, with 2 us before IREF arrives and 5.5 us after the start-up is over. |
+| dem | 40 | as dc | as dc | Its own copy of the dc deck, run by a command of its own. |
+
+The same runs of the new benches, from the sign-off run of b4b61cb:
+
+| Bench | Time points | Newton iterations |
+|---|---|---|
+| dc | 45 | 314 |
+| compliance | 148 | 1019 |
+| settle | 2337 | 5134 |
+| startup | 422 | 1011 |
+| dem | 45 | 367 |
+
+The runs are dc at ss_hot sample 1, compliance, settle and startup at ss_hot, and dem at tt sample 1, the dc deck in both dem columns. Counts of points and iterations don't depend on what else the machine runs, while the seconds do, so the seconds of each part are given below from the CI runs.
+
+## What we changed
+
+### DC continuation
+
+The dc and compliance benches only want operating points, so they now run a transient whose steps of 1 s are far longer than any time constant of the block. Every time point is then an operating point solved from the one before. Backward Euler (`maxord=1`) and a truncation test that never cuts a step (`trtol=1000`) keep the steps long, and `reltol=1e-4` converges a unit current to about 0.01 nA at a point where an input has just moved. With the default reltol of 1e-3 a sweep's end point was 3 nA off, 1.3 % of the compliance figure.
+
+- dc steps the code down from 8 to 0, a unit a second, and reads each code at a corner of the code sources, which is a time point of the run. It starts at code 8 since the operating point at code 0 needs gmin stepping at ss_hot and ff_cold, about 200 iterations more.
+- compliance gives each of its sixteen segments 2 s. The steering changes in the first second, and the output under test moves from one end of 0.5 V to 2.5 V to the other in the second, up and down in turn. The ends are corners of the output source, and the steps that climb back after each corner put five more points between them.
+- The edge of a code or a steering change costs about 40 iterations however it is spread over steps, since the gate drivers swing 3.3 V and ngspice limits each device's voltage step per iteration. The sixteen steering changes are most of the compliance bench's time.
+
+The benches before read each code 0.45 us after its edge, while the bias still moved by up to 0.5 nA, and took their compliance points on a 10 ms ramp whose end read 1 nA above the held value. The new benches read operating points. An operating point solved afresh at each code (tests/cases/bench_comparison/operating_points.sp) gives the new dc bench's unit currents within 0.05 nA at ss_hot (see "The same figures" below).
+
+### Shorter transients
+
+- settle keeps its 1 ns cap, which sets the resolution of its figure, and runs 2.3 us in place of 8 us. The first edge comes at 0.1 us, since the run starts from the operating point, and each level holds 1.1 us, just over the window of 1 us that the post script asks for.
+- startup keeps IREF 2 us after VDD and ends 2 us after IREF, with a cap of 10 ns in place of 5 ns. Its post script interpolates the crossing of the 0.5 LSB band.
+- dem runs the dc deck as a deck of signoff's, with a post script that takes the unit currents from it. It no longer writes its own deck.
+
+### The idle core
+
+signoff runs each fault with one job, and unit_missized, the longest, runs its 120 dc runs one after another while the other faults end early. .ci/run starts the primitives' sign-off beside csdac9's at the lowest priority, so that it takes that core and little else. Both sign-off runs write their folders outside the project, since a fault's copy of the project would otherwise take the other run's folder with it.
+
+## The same figures
+
+tests/test_bench_comparison.py runs every changed bench at ss_hot without mismatch and with its first mismatch sample, and holds each figure to the one that the bench before gave, a unit current within 0.01 % and every other figure within 2 %. The figures before are in tests/cases/bench_comparison/before.csv, written by tests/cases/bench_comparison/record.py from the benches of edca7ee on the same build. The test prints both.
+
+From the pytest run of .ci/run on a clean clone of b4b61cb:
+
+| Bench | Figure | Run | Before | Now | Change |
+|---|---|---|---|---|---|
+| dc | full_scale_ua | ss_hot | 80.0430 | 80.0434 | +0.001 % |
+| dc | unit1_ua to unit8_ua, the largest change | ss_hot | 10.0047 (unit 8) | 10.0054 | +0.007 % |
+| dc | inl_lsb | ss_hot | 7.15e-05 | 4.40e-05 | -38 %, listed miss |
+| dc | dnl_lsb | ss_hot | 7.15e-05 | 5.10e-05 | -29 %, listed miss |
+| dc | unit_spread_pct | ss_hot | 0.0140 | 0.0078 | -44 %, listed miss |
+| dc | full_scale_ua | ss_hot sample 1 | 79.9301 | 79.9305 | +0.001 % |
+| dc | unit1_ua to unit8_ua, the largest change | ss_hot sample 1 | 9.99679 (unit 8) | 9.99749 | +0.007 % |
+| dc | inl_lsb | ss_hot sample 1 | 0.005943 | 0.005981 | +0.64 % |
+| dc | dnl_lsb | ss_hot sample 1 | 0.005356 | 0.005363 | +0.12 % |
+| dc | unit_spread_pct | ss_hot sample 1 | 0.8280 | 0.8290 | +0.12 % |
+| compliance | unit_shift_pct | ss_hot | 0.20236 | 0.20049 | -0.93 % |
+| compliance | unit_shift_outn_pct | ss_hot | 0.20140 | 0.20004 | -0.67 % |
+| compliance | unit_shift_pct | ss_hot sample 1 | 0.21795 | 0.21580 | -0.99 % |
+| compliance | unit_shift_outn_pct | ss_hot sample 1 | 0.21621 | 0.21542 | -0.36 % |
+| settle | t_settle_ns | ss_hot | 33.834 | 33.834 | 0 |
+| startup | t_start_ns | ss_hot | 506.01 | 504.31 | -0.34 % |
+| dem | inband_gain_db | ss_hot sample 1 | 15.455 | 15.482 | +0.17 % |
+
+The compliance figure falls by about 1 %. The bench before took its least current from the 10 us hold at 2.5 V, where the current undershot the operating point by about 0.2 nA as the ramp stopped. dem has no figure without mismatch, since equal units leave the thermometer selection with no error. The new dc bench against the operating points at ss_hot without mismatch:
+
+| Figure | Bench | Operating points | Change |
+|---|---|---|---|
+| full_scale_ua | 80.0434 | 80.0434 | 0 |
+| unit1_ua to unit8_ua | 10.0052 to 10.0059 | the same | each within 0.0005 % |
+| inl_lsb | 4.404e-05 | 4.397e-05 | +0.16 % |
+| dnl_lsb | 5.097e-05 | 5.079e-05 | +0.37 % |
+| unit_spread_pct | 0.007824 | 0.007780 | +0.57 % |
+
+Without mismatch the INL, DNL and spread of the dc bench are the layout's systematic error of about 5e-5 LSB, and the old bench's settling made up about 40 % of what it read. Those three stay in the test as listed misses, and the same test holds them to the operating points within 2 % instead.
+
+## The parts on two cores
+
+`.ci/run` on a clean clone of main, with an empty HOME and CI=true, pinned with `taskset -c 0,1`. The run after is of 8730813, whose benches and CI are those of b4b61cb, with nothing else on the machine. The run before is of edca7ee on two other cores of the same machine. For its first 35 minutes a run of the new benches went on beside it on the first two cores, so its times are somewhat high. The times of each sign-off group are signoff's own, and a fault's time runs from its patch to its last file.
+
+| Part | Line in the plan | Before, edca7ee | After, 8730813 |
+|---|---|---|---|
+| make | | not printed | 33 s |
+| make test | 5 min with make | 139 s of pytest | 197 s, 185 s of pytest |
+| csdac9 drc, lvs and pex | | 20 s, 24 s, 54 s | 19 s, 23 s, 46 s |
+| csdac9 spec | | 2061 s | 693 s |
+| csdac9 faults | | 744 s | 416 s |
+| unit_missized | | not printed | 415 s |
+| compliance_cliff | | not printed | 88 s |
+| centroid_broken, dummies_missing, ring_open | | not printed | 9 s, 8 s, 8 s, after compliance_cliff on the second core |
+| csdac9, make signoff | 20 min | not printed, its groups add up to 2903 s | 1110 s |
+| primitives | 4 min | 69 s of spec, after csdac9 | 870 s beside csdac9 at the lowest priority, so 0 s of the total |
+| total, ci wall time | 60 min | 3071 s | 1340 s |
+
+The sign-off of the primitives ends within csdac9's, so it adds nothing to the total. Its own groups took drc 33 s, lvs 38 s, pex 38 s, spec 858 s and faults 9 s of wall time, most of it waiting for a core.
+
+The median seconds of one run in the sign-off run after were dc 2.8 s, dem 3.3 s, compliance 5.6 s, settle 21.1 s and startup 5.3 s. The spec group ran 289 runs, 1282 s of simulation on two cores in 693 s.
+
+The issue that asked for this measured 2751 s and 3614 s for the whole run before, also beside other work.
+
+## The next release
+
+Neither block is built, so these are estimates from the run counts of their locked rows and planned faults, with the cost of a run taken from csdac9's benches above. A fault runs its row's runs one after another.
+
+| Block | Runs in the spec group | Runs in the faults | Cost of a run | Estimate on two cores | Line |
+|---|---|---|---|---|---|
+| strdac16 | 120 dc (inl, dnl), 3 dc (string_current), 3 settle | 120 dc (resistor_short), 3 settle or 120 dc (switch_open), a layout check | well under csdac9's, about 70 transistors and a small string | about 5 minutes | 8 minutes |
+| csdac6s | 120 dc, 3 compliance, 3 settle | 120 dc (weights_swapped), a layout check | 1.7 times csdac9's per iteration for 79 segments against 48, so about 5 s for an eleven-state dc run, 10 s for 20 compliance segments and 50 s for a settle run of four edges | about 6 minutes of spec and 11 of faults, about 17 in all | 15 minutes |
+
+- strdac16's dc bench reads its codes as a DC continuation, 15 code changes on a netlist of about a fifth of csdac9's, and its settle bench needs 1 ns steps over four steps of the code. If switch_open is judged by spec:dnl, its faults run 240 dc runs, which still fits.
+- csdac6s is over its line by about 2 minutes, almost all of it weights_swapped's 120 dc runs on one core. The fault can't run fewer, since its row has 40 samples at three corners. Either the eleven-state dc run falls to about 3.5 s, or csdac6s's sign-off runs beside csdac9's, whose faults leave one core idle for about 5 minutes.
