@@ -112,3 +112,10 @@ def test_garbled_or_empty_log_fails(tmp_path, text):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(record.RecordError, match="missing"):
         record.printed(tmp_path / "post.log")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    outputs = {call: tmp_path / call for call in record.CALLS}
+    (outputs["nominal"] / "spec" / "dc").mkdir(parents=True)
+    with pytest.raises(record.RecordError, match="missing"):
+        record.collect(outputs)

@@ -71,7 +71,7 @@ def collect(outputs, calls=CALLS):
         for bench in calls[call][1]:
             folder = outputs[call] / "spec" / bench / run
             if not folder.is_dir():
-                continue
+                raise RecordError(f"{folder} is missing")
             for name, value in run_figures(folder, bench).items():
                 rows.append((bench, run, name, value))
     if not rows:
