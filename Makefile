@@ -86,7 +86,7 @@ crossings: all
 
 # DATASHEET
 # From the last signoff run in build/signoff/csdac9 and its own runs for the curves. The compliance
-# curves take steps of 0.05 s, where the bench takes 1 s and reads three output levels.
+# curves take steps of 0.05 s, where the bench takes 1 s.
 CURVE_STEP = 0.05
 datasheet: all
 	signoff sim signoff/csdac9.toml dc --corner tt,ss_hot,ff_cold --out build/datasheet/dc

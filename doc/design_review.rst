@@ -62,7 +62,7 @@ The figures quoted here come from ``signoff run signoff/csdac9.toml``, on the sc
    * - S4
      - The compliance bench swept OUTP only, so the OUTN switch and its path were never judged.
      - medium
-     - benches/compliance.sp sweeps each unit into OUTP and into OUTN, and unit_shift_pct is the worse of the two. The sweep steps each output through 0.5 V, 1.5 V and 2.5 V in a transient whose steps of 1 s make every time point an operating point (doc/ci-time.md, Benches).
+     - benches/compliance.sp sweeps each unit into OUTP and into OUTN, and unit_shift_pct is the worse of the two. The sweep moves each output from one end of 0.5 V to 2.5 V to the other in a transient whose steps of 1 s make every time point an operating point (doc/ci-time.md, What we changed).
      - Rows compliance and compliance_mismatch. tests/test_benches.py, test_compliance_outn_alone_just_past_one_percent, test_compliance_worse_output_in_both_orders, test_compliance_outn_against_hand_calculation, and test_compliance_steps_against_dc_sweeps (the bench against plain dc sweeps of the schematic at tt, 0.1157 % for both).
 
 Checks of the drawn array
@@ -104,7 +104,7 @@ The plan's section on strdac16, csdac6s, the gradient study and the CI budget ha
    * - N1
      - csdac6s's dc bench stepping all 64 codes took 31.4 s a run on the extracted netlist, and 240 such runs would not fit CI.
      - high
-     - The dc bench of csdac6s steps eleven states and builds the 64 codes from the unit currents. Its runs can use the DC continuation of csdac9's dc bench (doc/ci-time.md, Benches).
+     - The dc bench of csdac6s steps eleven states and builds the 64 codes from the unit currents. Its runs can use the DC continuation of csdac9's dc bench (doc/ci-time.md, What we changed).
      - With csdac6s, not built yet: a test that compares the eleven-state figures with one 64-code run, and the csdac6s line of doc/ci-time.md.
    * - N2
      - CI took 46 to 60 minutes on two cores before either block of the next release was added.

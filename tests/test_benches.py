@@ -484,7 +484,7 @@ end
 
 @pytest.mark.spice
 def test_compliance_steps_against_dc_sweeps(tmp_path, figure):
-    # The bench steps each output through 0.5 V, 1.5 V and 2.5 V in one transient. Plain dc sweeps
+    # The bench moves each output from 0.5 V to 2.5 V in one transient. Plain dc sweeps
     # of the same schematic, our own run with the kit's tt models, must give the same figures.
     from blocks.csdac9.sizing import ngspice
     from wrdata import read_blocks

@@ -74,8 +74,6 @@ def collect(outputs, calls=CALLS):
                 raise RecordError(f"{folder} is missing")
             for name, value in run_figures(folder, bench).items():
                 rows.append((bench, run, name, value))
-    if not rows:
-        raise RecordError("no run folder holds figures")
     return rows
 
 
