@@ -545,11 +545,11 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
                                        spacing=max(tech.ring_clearance("ptap"), tech.rule_nm("difftap.20")))
     else:
         p_outer, p_sides = n_outer, []
-    # The level above joins the rings, and a labelled port with no device on it would not match.
+    # The level above joins the rings and labels them.
     for side in p_sides:
-        canvas.pin(substrate, "met1", side, label=False)
+        canvas.pin(substrate, "met1", side, label=False, tap_ring=True)
     for index, side in enumerate(n_sides):
-        canvas.pin(supply, "met1", side, label=strap_net != supply and index == 0)
+        canvas.pin(supply, "met1", side, label=strap_net != supply and index == 0, tap_ring=True)
     for row in range(placement.grid_rows):
         y = origin(row, 0)[1]
         canvas.wire(supply, "met1", db.Box(ring_hole.left, y + source_rail.bottom,
@@ -636,23 +636,26 @@ def primitive(canvas, result, **details):
     return Primitive(canvas.top, devices, list(canvas.pins), nets, frame)
 
 
-def via_array(canvas, net, box, margins=None):
-    """As many via1 cuts as fit in box, kept margins (x, y) inside it."""
+def via_array(canvas, net, box, margins=None, cut="via"):
+    """As many cuts of one via layer as fit in box, kept margins (x, y) inside it."""
     tech = canvas.tech
     if box.empty():
         raise LayoutError(f"no overlap for the {net} vias")
-    margin = max(tech.rule_nm("via.5a"), tech.rule_nm("m2.5"))
+    margin = max(tech.rule_nm(rule) for (layer, _), rule in tech.VIA_ENCLOSURES.items() if layer == cut)
     margin_x, margin_y = margins or (margin, margin)
-    xs = tech.cut_positions(box.left + margin_x, box.right - margin_x, "via")
-    ys = tech.cut_positions(box.bottom + margin_y, box.top - margin_y, "via")
+    xs = tech.cut_positions(box.left + margin_x, box.right - margin_x, cut)
+    ys = tech.cut_positions(box.bottom + margin_y, box.top - margin_y, cut)
     if not xs or not ys:
-        raise LayoutError(f"no room for a {net} via in {box}")
-    size = tech.contact_size("via")
+        raise LayoutError(f"no room for a {net} {cut} in {box}")
+    size = tech.contact_size(cut)
+    boxes = []
     for x in xs:
         for y in ys:
-            cut = db.Box(x, y, x + size, y + size)
-            canvas.shape("via", cut)
-            canvas.wiring.cut(net, "via", cut)
+            box_cut = db.Box(x, y, x + size, y + size)
+            canvas.shape(cut, box_cut)
+            canvas.wiring.cut(net, cut, box_cut)
+            boxes.append(box_cut)
+    return boxes
 
 
 def check_drawing(placement, size, drains, gates, sources, supply, substrate, tech):

@@ -1,4 +1,5 @@
 import argparse
+import re
 import statistics
 import sys
 import time
@@ -38,14 +39,8 @@ class Item:
 
 
 @dataclass
-class Segment:
-    """One diffusion with its gate fingers: a unit segment or a dummy."""
+class Placed:
     box: db.DBox
-    fingers: int
-    width: float
-    length: float
-    gates: frozenset
-    terminals: frozenset
 
     @property
     def x(self):
@@ -54,6 +49,16 @@ class Segment:
     @property
     def y(self):
         return self.box.center().y
+
+
+@dataclass
+class Segment(Placed):
+    """One diffusion with its gate fingers: a unit segment or a dummy."""
+    fingers: int
+    width: float
+    length: float
+    gates: frozenset
+    terminals: frozenset
 
     @property
     def signature(self):
@@ -117,50 +122,67 @@ def read(path):
     return layout, tops[0]
 
 
-def extract(layout, cell, tech=None):
-    """Flat connectivity of the cell and its pfet gate fingers, grouped by diffusion."""
-    tech = tech or load("sky130")
-    dbu = layout.dbu
-
+def drawn_layers(layout, cell, tech, extra=()):
+    """Every drawn layer of the cell, flat, by name, with the tap kinds."""
     def region(name):
         index = layout.find_layer(*tech.layer(name))
         return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
-    def texts(name):
-        index = layout.find_layer(*tech.layer(name))
-        return db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index))
-
-    layers = {name: region(name) for name in DRAWN}
-    pdiff = layers["diff"] & layers["psdm"] & layers["nwell"]
-    gate = layers["poly"] & pdiff
-    source_drain = pdiff - gate
+    layers = {name: region(name) for name in (*DRAWN, *extra)}
     taps = {"ntap": layers["tap"] & layers["nsdm"] & layers["nwell"],
             "ptap": layers["tap"] & layers["psdm"] - layers["nwell"]}
+    return layers, taps
 
-    l2n = db.LayoutToNetlist(cell.name, dbu)
+
+def netlister(layout, cell, tech, layers, taps, conducting):
+    """A LayoutToNetlist of the cell with its metal stack, taps and labels, and conducting layers of its own.
+
+    conducting maps a name to a region that joins the stack through licon1.
+    """
+    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
     for name, shapes in layers.items():
         l2n.register(shapes, name)
-    l2n.register(source_drain, "source_drain")
-    l2n.register(gate, "gate")
-    for name, shapes in taps.items():
-        l2n.register(shapes, name)
-    labels = {}
-    for metal, label in LABELS.items():
-        labels[metal] = texts(label)
-        l2n.register(labels[metal], label.replace(".", "_"))
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor(MODEL),
-                        {"SD": source_drain, "G": gate, "P": layers["poly"], "W": layers["nwell"]})
-    conducting = [layers[name] for name in STACK] + [layers["poly"], source_drain, layers["nwell"]]
-    conducting += list(taps.values())
-    for shapes in conducting:
+    for name, shapes in (conducting | taps).items():
+        if name not in layers:
+            l2n.register(shapes, name)
+    for shapes in [layers[name] for name in STACK] + list(conducting.values()) + list(taps.values()):
         l2n.connect(shapes)
     for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(layers[lower], layers[upper])
-    for shapes in (source_drain, layers["poly"], *taps.values()):
+    for shapes in (*conducting.values(), *taps.values()):
         l2n.connect(shapes, layers["licon1"])
-    l2n.connect(layers["nwell"], taps["ntap"])
-    for metal, text in labels.items():
+    for metal, label in LABELS.items():
+        index = layout.find_layer(*tech.layer(label))
+        text = db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index))
+        l2n.register(text, label.replace(".", "_"))
         l2n.connect(layers[metal], text)
+    return l2n
+
+
+def tap_rings(l2n, taps, dbu):
+    rings = {}
+    for kind, shapes in taps.items():
+        rings[kind] = []
+        for polygon in shapes.merged().each():
+            net = l2n.probe_net(shapes, inside(polygon).to_dtype(dbu))
+            rings[kind].append(Ring(polygon.to_dtype(dbu), net.expanded_name() if net else "?"))
+    return rings
+
+
+def extract(layout, cell, tech=None):
+    """Flat connectivity of the cell and its pfet gate fingers, grouped by diffusion."""
+    tech = tech or load("sky130")
+    dbu = layout.dbu
+    layers, taps = drawn_layers(layout, cell, tech)
+    pdiff = layers["diff"] & layers["psdm"] & layers["nwell"]
+    gate = layers["poly"] & pdiff
+    source_drain = pdiff - gate
+    l2n = netlister(layout, cell, tech, layers, taps, {"source_drain": source_drain, "poly": layers["poly"]})
+    l2n.register(gate, "gate")
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor(MODEL),
+                        {"SD": source_drain, "G": gate, "P": layers["poly"], "W": layers["nwell"]})
+    l2n.connect(layers["nwell"])
+    l2n.connect(layers["nwell"], taps["ntap"])
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
@@ -189,13 +211,7 @@ def extract(layout, cell, tech=None):
                                 sum(widths) / len(widths), sum(lengths) / len(lengths),
                                 frozenset(names["G"]), frozenset(names["S"] | names["D"])))
 
-    # RINGS
-    rings = {}
-    for kind, shapes in taps.items():
-        rings[kind] = []
-        for polygon in shapes.merged().each():
-            net = l2n.probe_net(shapes, inside(polygon).to_dtype(dbu))
-            rings[kind].append(Ring(polygon.to_dtype(dbu), net.expanded_name() if net else "?"))
+    rings = tap_rings(l2n, taps, dbu)
     nwells = [polygon.to_dtype(dbu) for polygon in layers["nwell"].merged().each()]
     return Extraction(segments, nwells, rings, layers["licon1"] & (taps["ntap"] + taps["ptap"]), dbu)
 
@@ -394,10 +410,174 @@ def longest_gap(spans, start, end):
     return max(gap, end - reached)
 
 
+# RESISTOR ARRAY
+
+@dataclass
+class Resistor(Placed):
+    """One resistor body with the nets of its two heads."""
+    ends: tuple
+
+    @property
+    def signature(self):
+        return (round(self.box.width(), 3), round(self.box.height(), 3))
+
+
+def has_resistors(layout, cell, tech=None):
+    tech = tech or load("sky130")
+    index = layout.find_layer(*tech.layer("poly_resistor"))
+    return index is not None and not db.Region(cell.begin_shapes_rec(index)).is_empty()
+
+
+def extract_resistors(layout, cell, tech=None):
+    """Resistor bodies (poly under the resistor marker) and the nets of their heads, with the tap rings."""
+    tech = tech or load("sky130")
+    dbu = layout.dbu
+    layers, taps = drawn_layers(layout, cell, tech, ("poly_resistor",))
+    bodies = layers["poly"] & layers["poly_resistor"]
+    heads = layers["poly"] - layers["poly_resistor"]
+    l2n = netlister(layout, cell, tech, layers, taps, {"heads": heads})
+    l2n.extract_netlist()
+
+    resistors = []
+    for polygon in bodies.merged().each():
+        box = polygon.bbox()
+        if polygon.num_points_hull() != 4:
+            raise LayoutCheckError(f"the resistor body at {box.to_dtype(dbu)} is not a rectangle")
+        vertical = box.height() >= box.width()
+        if vertical:
+            points = [db.Point(box.center().x, box.bottom - 1), db.Point(box.center().x, box.top + 1)]
+        else:
+            points = [db.Point(box.left - 1, box.center().y), db.Point(box.right + 1, box.center().y)]
+        ends = []
+        for point in points:
+            net = l2n.probe_net(heads, point.to_dtype(dbu))
+            if net is None:
+                raise LayoutCheckError(f"the resistor body at {box.to_dtype(dbu)} has no head at {point.to_dtype(dbu)}")
+            ends.append(net.expanded_name())
+        resistors.append(Resistor(box.to_dtype(dbu), tuple(ends)))
+    rings = tap_rings(l2n, taps, dbu)
+    return Extraction(resistors, [], rings, layers["licon1"] & (taps["ntap"] + taps["ptap"]), dbu)
+
+
+def find_resistor_array(extraction):
+    """The largest group of equal resistor bodies on a grid, with the substrate net of its dummies."""
+    if not extraction.segments:
+        raise LayoutCheckError("the layout holds no resistor body, so it has no resistor array")
+    groups = defaultdict(list)
+    for resistor in extraction.segments:
+        groups[resistor.signature].append(resistor)
+    resistors = max(groups.values(), key=len)
+    if len(resistors) < 4:
+        raise LayoutCheckError(f"the largest group of equal resistors has {len(resistors)}, too few for an array")
+    columns = cluster([resistor.x for resistor in resistors])
+    rows = cluster([resistor.y for resistor in resistors])
+    cells = {}
+    for resistor in resistors:
+        place = (nearest(rows, resistor.y), nearest(columns, resistor.x))
+        if place in cells:
+            raise LayoutCheckError(f"two resistors stand at row {place[0] + 1}, column {place[1] + 1}")
+        cells[place] = resistor
+    shorted = Counter(resistor.ends[0] for resistor in resistors if resistor.ends[0] == resistor.ends[1])
+    if not shorted:
+        raise LayoutCheckError("no resistor of the array has both heads on one net, so it has no dummy")
+    supply = shorted.most_common(1)[0][0]
+    return Array(resistors, columns, rows, cells, supply)
+
+
+def resistor_units(array):
+    """Resistors joined through unlabelled nets, grouped by the labelled nets at their ends."""
+    active = [resistor for resistor in array.segments if not resistor_dummy(resistor, array.supply)]
+    parent = list(range(len(active)))
+
+    def find(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    by_net = defaultdict(list)
+    for index, resistor in enumerate(active):
+        for net in resistor.ends:
+            if net.startswith("$"):
+                by_net[net].append(index)
+    for members in by_net.values():
+        for index in members[1:]:
+            parent[find(index)] = find(members[0])
+    chains = defaultdict(list)
+    for index in range(len(active)):
+        chains[find(index)].append(active[index])
+    units = defaultdict(list)
+    for members in chains.values():
+        ends = sorted({net for resistor in members for net in resistor.ends if not net.startswith("$")}, key=natural)
+        units["-".join(ends) or "(no labelled end)"].extend(members)
+    return dict(units)
+
+
+def resistor_dummy(resistor, supply):
+    return resistor.ends[0] == resistor.ends[1] == supply
+
+
+def resistor_centroid_items(array):
+    centre = array.centre
+    items = []
+    units = resistor_units(array)
+    counts = Counter(len(members) for members in units.values())
+    usual = counts.most_common(1)[0][0]
+    for name, members in sorted(units.items(), key=lambda item: natural(item[0])):
+        x = statistics.fmean(resistor.x for resistor in members) - centre.x
+        y = statistics.fmean(resistor.y for resistor in members) - centre.y
+        passed = abs(x) <= CENTROID_LIMIT_UM and abs(y) <= CENTROID_LIMIT_UM and len(members) == usual
+        text = f"{len(members)} segments, offset x {signed(x)} um, y {signed(y)} um"
+        if len(members) != usual:
+            text += f", where the other units have {usual} segments"
+        elif passed:
+            text += f" (limit {CENTROID_LIMIT_UM} um)"
+        else:
+            text += f", not point-symmetric about the resistor array centre within {CENTROID_LIMIT_UM} um"
+        items.append(Item("symmetry", name, passed, text))
+    return items
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def resistor_dummy_items(array):
+    last_column = len(array.columns) - 1
+    items = []
+    missing, active, holes = [], [], []
+    for row in range(len(array.rows)):
+        for column in (0, last_column):
+            resistor = array.cells.get((row, column))
+            if resistor is None:
+                missing.append((row, column))
+            elif not resistor_dummy(resistor, array.supply):
+                active.append((row, column))
+        holes += [(row, column) for column in range(1, last_column) if (row, column) not in array.cells]
+    ends = 2 * len(array.rows)
+    text = f"{ends - len(missing) - len(active)} of {ends} row ends hold a dummy on {array.supply}"
+    if missing:
+        text += ", none at " + places(missing)
+    if active:
+        text += ", unit segments at " + places(active)
+    items.append(Item("dummies", "row ends", not missing and not active, text))
+    inner = len(array.rows) * (last_column - 1)
+    items.append(Item("dummies", "inner positions", not holes,
+                      f"{inner - len(holes)} of {inner} inner positions hold a segment"
+                      + (", none at " + places(holes) if holes else "")))
+    return items
+
+
 # COMMAND
 
 def check(path, tech=None):
     layout, cell = read(path)
+    if has_resistors(layout, cell, tech):
+        extraction = extract_resistors(layout, cell, tech)
+        array = find_resistor_array(extraction)
+        items = resistor_centroid_items(array) + resistor_dummy_items(array)
+        items += ring_items(extraction, array, {"ptap": array.supply})
+        return array, items
     extraction = extract(layout, cell, tech)
     array = find_array(extraction)
     substrate = substrate_net(extraction, array)
@@ -418,7 +598,8 @@ def substrate_net(extraction, array):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cusplace.check",
-                                     description="Check the unit array of a GDS: common centroid, dummies, guard rings.")
+                                     description="Check the unit array or resistor array of a GDS: common centroid, "
+                                                 "dummies, guard rings.")
     parser.add_argument("gds", nargs="?", default=str(GDS))
     arguments = parser.parse_args(argv)
     start = time.perf_counter()

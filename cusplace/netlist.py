@@ -5,7 +5,12 @@ KIT_MODELS = {
     "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5",
     "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5",
 }
+# The kit writes one subcircuit for each width it allows, and that subcircuit takes L alone.
+KIT_RESISTORS = {
+    "res_xhigh_po": {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"},
+}
 TERMINALS = ("d", "g", "s", "b")
+RESISTOR_TERMINALS = ("r0", "r1", "sub")
 MULTIPLIERS = ("m", "mult")
 NAME = re.compile(r"[A-Za-z_][\w.\[\]<>-]*")
 
@@ -22,6 +27,26 @@ def kit_model(model):
     return KIT_MODELS[short]
 
 
+def short_model(model):
+    return model[len("sky130_fd_pr__"):] if isinstance(model, str) and model.startswith("sky130_fd_pr__") else model
+
+
+def is_resistor(model):
+    return short_model(model) in KIT_RESISTORS
+
+
+def kit_resistor(model, w):
+    """The kit's subcircuit name of a resistor model at one of its widths."""
+    short = short_model(model)
+    if short not in KIT_RESISTORS:
+        raise NetlistError(f"unknown resistor model {model!r}: the writer knows {', '.join(sorted(KIT_RESISTORS))}")
+    widths = KIT_RESISTORS[short]
+    found = next((tag for width, tag in widths.items() if abs(width - w) < 1e-6), None)
+    if found is None:
+        raise NetlistError(f"{short} has no width {w:g} um: the kit gives {', '.join(f'{width:g}' for width in widths)}")
+    return f"sky130_fd_pr__{short}_{found}"
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -36,11 +61,13 @@ class Subcircuit:
     def __init__(self, name, ports):
         if not NAME.fullmatch(name):
             raise NetlistError(f"subcircuit name {name!r} is not a SPICE name")
+        if isinstance(ports, str):
+            raise NetlistError(f"subcircuit {name}: ports must be a list of names, got the string {ports!r}")
         ports = list(ports)
         if not ports:
             raise NetlistError(f"subcircuit {name} has no ports")
         for port in ports:
-            if not NAME.fullmatch(str(port)):
+            if not isinstance(port, str) or not NAME.fullmatch(port):
                 raise NetlistError(f"subcircuit {name}: port {port!r} is not a SPICE name")
         if len({port.lower() for port in ports}) != len(ports):
             raise NetlistError(f"subcircuit {name} names a port twice: {' '.join(ports)}")
@@ -49,6 +76,7 @@ class Subcircuit:
         self.lines = []
         self.names = set()
         self.nets = set()
+        self.rings = set()
         self.children = []
 
     def _claim(self, name):
@@ -88,14 +116,44 @@ class Subcircuit:
         self.lines.append(f"{card} {' '.join(wired)} {full} W={number(w)} L={number(l)} nf={fingers}")
         return card
 
+    def resistor(self, name, model, terminals, w, l):
+        """One kit resistor. terminals maps r0, r1 and sub to nets; w is one of the kit's widths, l the body in um."""
+        if not isinstance(terminals, dict) or sorted(key.lower() for key in terminals) != sorted(RESISTOR_TERMINALS):
+            raise NetlistError(f"{self.name}: resistor {name} needs terminals r0 r1 sub, got {terminals!r}")
+        try:
+            w, l = float(w), float(l)
+        except (TypeError, ValueError):
+            raise NetlistError(f"{self.name}: resistor {name} has a size that is not a number") from None
+        if l <= 0:
+            raise NetlistError(f"{self.name}: resistor {name} needs l > 0")
+        full = kit_resistor(model, w)
+        nets = {key.lower(): value for key, value in terminals.items()}
+        card = self._claim(name)
+        wired = [self._net(nets[key], f"{name}.{key}") for key in RESISTOR_TERMINALS]
+        self.lines.append(f"{card} {' '.join(wired)} {full} L={number(l)}")
+        return card
+
     def add(self, record):
         """A device record as the layout gives it: name, model, w, l, fingers, terminals."""
         missing = [key for key in ("name", "model", "w", "l", "terminals") if _field(record, key) is None]
         if missing:
             raise NetlistError(f"{self.name}: device record lacks {', '.join(missing)}")
         extra = {key: _field(record, key) for key in MULTIPLIERS if _field(record, key) not in (None, 1)}
+        if is_resistor(_field(record, "model")):
+            if extra:
+                raise NetlistError(f"{self.name}: resistor {_field(record, 'name')} has a multiplier: "
+                                   "draw one record for each segment")
+            return self.resistor(_field(record, "name"), _field(record, "model"), _field(record, "terminals"),
+                                 _field(record, "w"), _field(record, "l"))
         return self.device(_field(record, "name"), _field(record, "model"), _field(record, "terminals"),
                            _field(record, "w"), _field(record, "l"), _field(record, "fingers") or 1, **extra)
+
+    def tap_ring(self, port):
+        """Mark a port as held by a tap ring, which the level above ties to its net, so that no device needs it."""
+        found = next((name for name in self.ports if name.lower() == str(port).lower()), None)
+        if found is None:
+            raise NetlistError(f"{self.name}: {port!r} is not a port, so no tap ring can hold it")
+        self.rings.add(found.lower())
 
     def instance(self, name, subcircuit, nets, **parameters):
         """One instance of an own subcircuit. nets is a list in port order or a dict by port."""
@@ -131,12 +189,15 @@ class Subcircuit:
         return card
 
     def text(self):
-        open_ports = [port for port in self.ports if port.lower() not in self.nets]
-        if open_ports:
-            raise NetlistError(f"{self.name}: port {', '.join(open_ports)} is connected to nothing inside")
         if not self.lines:
             raise NetlistError(f"{self.name} holds no device")
-        return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}", ""])
+        open_ports = [port for port in self.ports if port.lower() not in self.nets | self.rings]
+        if open_ports:
+            raise NetlistError(f"{self.name}: port {', '.join(open_ports)} is connected to nothing inside")
+        notes = [f"* {port} holds a tap ring and no device" for port in self.ports
+                 if port.lower() in self.rings - self.nets]
+        return "\n".join([f".subckt {self.name} {' '.join(self.ports)}", *notes, *self.lines, f".ends {self.name}",
+                          ""])
 
     def hierarchy(self):
         """This subcircuit and every one below it, each once, leaves first."""

@@ -244,9 +244,9 @@ class Canvas:
         if net is not None:
             self.wiring.cut(net, layer, box)
 
-    def pin(self, net, layer, box, label=True):
+    def pin(self, net, layer, box, label=True, tap_ring=False):
         """A port of this cell on metal, labelled at its centre."""
-        self.pins.append(Pin(net, layer, box.to_dtype(self.layout.dbu)))
+        self.pins.append(Pin(net, layer, box.to_dtype(self.layout.dbu), tap_ring))
         if label:
             self.label(layer, net, box.center())
 
@@ -396,8 +396,11 @@ class GridRouter:
 
     # SHAPES
 
-    def mark(self, layer, box, net=None):
-        """Block the nodes near a shape, or keep them for its net if it has one."""
+    def mark(self, layer, box, net=None, drawn=True):
+        """Block the nodes near a shape, or keep them for its net if it has one.
+
+        A box that is not drawn only keeps the nodes, so that no other net takes them.
+        """
         half = self.tech.via_pad(layer) // 2
         space = self.tech.spacing(layer)
         near = self.zone(box, (half + space, half + space))
@@ -408,7 +411,8 @@ class GridRouter:
             state[near] = BLOCKED
             return
         owner = self.index(net)
-        self.net_shapes[layer].setdefault(net, db.Region()).insert(box)
+        if drawn:
+            self.net_shapes[layer].setdefault(net, db.Region()).insert(box)
         view = state[near]
         mine = (view == FREE) | (view == owner)
         view[~mine] = BLOCKED
@@ -716,8 +720,16 @@ def assemble(canvas, instances, ports, order, origin, margin):
     missing = {net for net, _, _ in ports} - set(order)
     if missing:
         raise RouteError(f"no route asked for port {', '.join(sorted(missing))}")
+    return route_all(router, canvas, order)
+
+
+def route_all(router, canvas, order):
+    """Route the nets in order, check the result and draw it into the canvas."""
     for net in order:
-        router.route(net)
+        try:
+            router.route(net)
+        except RouteError as error:
+            raise RouteError(f"{canvas.top.name}: {error}") from None
     faults = router.check()
     if faults:
         raise RouteError(f"{canvas.top.name}: " + "; ".join(faults[:5]))

@@ -30,6 +30,8 @@ SKY130_LAYERS = {
     "psdm": (94, 20),
     "hvi": (75, 20),
     "hvntm": (125, 20),
+    "urpm": (79, 20),
+    "poly_resistor": (66, 13),
 }
 
 # SKY130 PERIPHERY RULES (um, um2 for areas)
@@ -145,6 +147,17 @@ SKY130_RULES = {
     "hvntm.4": 0.185,
     "hvntm.5": 0.185,
     "hvntm.6a": 0.185,
+    # precision poly resistor
+    "poly.9": 0.48,
+    "licon.1b": 0.19,
+    "licon.1c": 2.0,
+    "licon.2b": 0.35,
+    "licon.2c": 0.51,
+    "rpm.1a": 1.27,
+    "rpm.2": 0.84,
+    "rpm.3": 0.2,
+    "rpm.4": 0.11,
+    "rpm.5": 0.095,
 }
 
 
@@ -166,13 +179,28 @@ SKY130_DEVICES = {
 }
 
 
+@dataclass(frozen=True)
+class ResistorModel:
+    model: str
+    widths: tuple
+    l_min: float
+    implant: str
+
+
+# Widths of the kit's res_xhigh_po subcircuits, and the smallest body length of its generator
+SKY130_RESISTORS = {
+    "res_xhigh_po": ResistorModel("res_xhigh_po", (0.35, 0.69, 1.41, 2.85, 5.73), l_min=0.50, implant="urpm"),
+}
+
+
 class Tech:
-    def __init__(self, name, grid, layers, rules, devices):
+    def __init__(self, name, grid, layers, rules, devices, resistors=None):
         self.name = name
         self.grid = grid
         self.layers = dict(layers)
         self.rules = dict(rules)
         self.devices = dict(devices)
+        self.resistors = dict(resistors or {})
         self.grid_nm = round(grid * 1000)
 
     # LOOKUP
@@ -195,6 +223,13 @@ class Tech:
         except KeyError:
             known = ", ".join(sorted(self.devices))
             raise LayoutError(f"unknown device '{model}' in kit {self.name}; known: {known}") from None
+
+    def resistor(self, model):
+        try:
+            return self.resistors[model]
+        except (KeyError, TypeError):
+            known = ", ".join(sorted(self.resistors)) or "none"
+            raise LayoutError(f"unknown resistor '{model}' in kit {self.name}; known: {known}") from None
 
     def l_min(self, model):
         return max(self.device(model).bin_l_min, self.rule("poly.13"))
@@ -346,7 +381,8 @@ class Tech:
 
 
 KITS = {
-    "sky130": lambda: Tech("sky130", SKY130_RULES["x.1b"], SKY130_LAYERS, SKY130_RULES, SKY130_DEVICES),
+    "sky130": lambda: Tech("sky130", SKY130_RULES["x.1b"], SKY130_LAYERS, SKY130_RULES, SKY130_DEVICES,
+                           SKY130_RESISTORS),
 }
 
 

@@ -119,3 +119,63 @@ def test_refuses_two_subcircuits_of_one_name(tmp_path):
     with pytest.raises(NetlistError, match="two different subcircuits are named seg"):
         write(tmp_path / "top.spice", top, "the netlist test")
     assert not (tmp_path / "top.spice").exists()
+
+
+# PORTS HELD BY A TAP RING
+
+def pfet_cell(ports):
+    cell = Subcircuit("mirror", ports)
+    cell.device("M1", "pfet_g5v0d10v5", {"d": "IN", "g": "IN", "s": "VDD", "b": "VDD"}, 8, 6)
+    cell.device("M2", "pfet_g5v0d10v5", {"d": "OUT", "g": "IN", "s": "VDD", "b": "VDD"}, 8, 6)
+    return cell
+
+
+def test_port_held_by_a_tap_ring_alone_is_kept_and_noted():
+    cell = pfet_cell(["VSS", "VDD", "IN", "OUT"])
+    cell.tap_ring("vss")
+    text = cell.text()
+    assert text.startswith(".subckt mirror VSS VDD IN OUT\n* VSS holds a tap ring and no device\nXM1 ")
+    assert text.count("VSS") == 2
+
+
+def test_tap_ring_on_a_port_that_devices_use_adds_no_note():
+    cell = pfet_cell(["VDD", "IN", "OUT"])
+    cell.tap_ring("VDD")
+    assert "holds a tap ring" not in cell.text()
+
+
+def test_open_port_beside_a_tap_ring_port_is_still_refused():
+    cell = pfet_cell(["VSS", "VDD", "IN", "OUT", "SPARE"])
+    cell.tap_ring("VSS")
+    with pytest.raises(NetlistError, match="port SPARE is connected to nothing inside"):
+        cell.text()
+
+
+def test_every_open_port_is_named_in_either_order():
+    for ports in (["SPARE", "LOOSE", "VDD", "IN", "OUT"], ["LOOSE", "SPARE", "VDD", "IN", "OUT"]):
+        cell = pfet_cell(ports)
+        with pytest.raises(NetlistError, match=f"port {ports[0]}, {ports[1]} is connected to nothing"):
+            cell.text()
+
+
+def test_tap_ring_on_a_net_that_is_no_port_is_refused():
+    cell = pfet_cell(["VDD", "IN", "OUT"])
+    with pytest.raises(NetlistError, match="'VSS' is not a port"):
+        cell.tap_ring("VSS")
+
+
+def test_tap_ring_port_alone_holds_no_device():
+    cell = Subcircuit("ring", ["VSS"])
+    cell.tap_ring("VSS")
+    with pytest.raises(NetlistError, match="ring holds no device"):
+        cell.text()
+
+
+@pytest.mark.parametrize("ports, reason", [
+    ("VDD IN OUT", "ports must be a list of names"),
+    (["VDD", None], "port None is not a SPICE name"),
+    (["VDD", 5], "port 5 is not a SPICE name"),
+])
+def test_refuses_garbled_ports(ports, reason):
+    with pytest.raises(NetlistError, match=reason):
+        Subcircuit("seg", ports)

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from cusplace.diffpair import diffpair
 from cusplace.mirror import mirror
-from cusplace.netlist import NetlistError, Subcircuit, write
+from cusplace.netlist import NetlistError, write
 from cusplace.primitive import LayoutError
 from cusplace.tech import load
 
@@ -47,10 +47,7 @@ CELLS = {"mirror_p4": mirror_p4, "diffpair_n": diffpair_n,
 # Dummies have every terminal on the supply, so they carry no current and are left out, as in csdac9_array.
 
 def schematic(name, primitive):
-    cell = Subcircuit(name, PORTS[name])
-    for item in primitive.devices:
-        cell.add(item)
-    return cell
+    return primitive.subcircuit(name, PORTS[name])
 
 
 def main(argv=None):

@@ -1,8 +1,43 @@
 # cusplace
 
-cusplace is a Python library of matched-layout primitives for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5), drawn with klayout.db. It draws transistors, taps, guard rings, common-centroid unit arrays, current mirrors and differential pairs by its own code and joins them with its own router, and each primitive returns a klayout.db cell with a record of its devices, nets and pins. The first block built with it is csdac9, a 9-level current-steering DAC with eight cascoded PMOS unit cells of 10 uA at 3.3 V.
+cusplace is a Python library of matched-layout primitives for the SKY130 thick-oxide devices (pfet_g5v0d10v5 and nfet_g5v0d10v5) and the res_xhigh_po resistor, drawn with klayout.db. It draws transistors, resistors, taps, guard rings, common-centroid unit arrays, point-symmetric resistor arrays, current mirrors and differential pairs by its own code and joins them with its own router, and each primitive returns a klayout.db cell with a record of its devices, nets and pins. The first block built with it is csdac9, a 9-level current-steering DAC with eight cascoded PMOS unit cells of 10 uA at 3.3 V. The second, strdac16, is a 16-level resistor-string DAC on res_xhigh_po, of which the string is built and doc/strdac16.md is its design note.
 
 doc/datasheet.md, written by `make datasheet` from the last sign-off run and its own simulations, gives csdac9's ports, supply, specification with margins, curves, layout and areas for those who use the block. doc/crossings.md gives csdac9 at the crossings of the specification's ranges. doc/primitives.md gives the current mirror and the differential pair with their test cells.
+
+## Using the library
+
+Each primitive draws into a klayout.db layout that we give it and returns a record of its cell, devices, pins and nets. The record's `subcircuit()` holds every device of the record, with the record's pin nets as ports in the order of their first pin, and `cusplace.netlist.write` writes it as SPICE. The example below draws a 1:4 pfet current mirror and a resistor array of two units, each two res_xhigh_po segments in series, and writes the GDS and SPICE of each into the current folder.
+
+```python
+import klayout.db as db
+
+from cusplace import netlist
+from cusplace.mirror import mirror
+from cusplace.resistor_array import resistor_array
+
+layout = db.Layout()
+layout.dbu = 0.001
+bias = mirror(layout, "pfet_g5v0d10v5", 8.24, 6.75, 2, ratio=(1, 4), name="bias_mirror")
+divider = resistor_array(layout, [("TOP", "MID"), ("MID", "BOTTOM")], 5.73, 8.7, series=2, name="divider")
+
+for primitive in (bias, divider):
+    name = primitive.cell.name
+    options = db.SaveLayoutOptions()
+    options.select_cell(primitive.cell.cell_index())
+    layout.write(f"{name}.gds", options)
+    netlist.write(f"{name}.spice", primitive.subcircuit(), "the README example")
+```
+
+| File | Subcircuit and ports |
+|---|---|
+| bias_mirror.gds, bias_mirror.spice | bias_mirror VSS VDD IN OUT, five pfets (one input, four output) |
+| divider.gds, divider.spice | divider TOP MID BOTTOM VSS, four res_xhigh_po segments |
+
+Keep the layout in a variable while the records are used, since a cell whose layout Python has freed can no longer be read.
+
+The mirror's VSS holds only the p-tap ring around its n-well, and no device uses it, since the pfets' bodies are on VDD. The netlist keeps it as a port with a comment line, and the level above ties it to ground. Any other port that no device uses is refused as left open. `subcircuit(name, ports)` takes another name or a list of ports of our own choosing.
+
+For LVS, signoff wants every port of the schematic labelled on a drawn shape of the top cell. The p-tap ring of a pfet array carries no such label, so for LVS we leave VSS out of that cell's ports, as the primitives' test cells do. With the ring labelled in the top cell, both signoff and netgen matched a mirror whose VSS port held only the ring on both sides.
 
 ## Build and test
 
@@ -11,15 +46,17 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | Command | Does |
 |---|---|
 | `make` | sizes csdac9 and the primitives' test cells from kit operating points, writes every netlist to build/spice/ and every layout to build/gds/, and prints the areas, the array's gate-area efficiency and the time the layout took |
-| `make check-layout` | checks the drawn csdac9 array in build/gds/csdac9.gds: common centroid, dummies and guard rings |
+| `make strdac16` | sizes the strdac16 string and writes its netlist and layout, build/spice/strdac16_string.spice and build/gds/strdac16_string.gds |
+| `make check-layout` | checks the drawn csdac9 array in build/gds/csdac9.gds (common centroid, dummies and guard rings) and the strdac16 string's resistor array in build/gds/strdac16_string.gds (point symmetry of every unit, a dummy at both ends of every row, the p-tap ring) |
 | `make encoder` | runs the DEM encoder's testbench under Icarus on every code sequence in tests/cases/encoder and checks each trace against equations (4), (6) and (13) |
 | `make crossings` | runs every bench once at the six crossings of signoff/csdac9_crossings.toml, and compliance over 40 samples at two of them, outside CI |
 | `make datasheet` | writes doc/datasheet.md and doc/img/ from the last sign-off run and its own `signoff sim` runs |
 | `make test` | builds as `make` does, runs `make check-layout` and `make encoder`, then runs the tests with pytest |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built, into build/signoff/csdac9 or the folder that SIGNOFF_FOLDERS names |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` on the test cells of the mirror and the differential pair, into build/signoff/primitives or the folder that SIGNOFF_FOLDERS names |
+| `make signoff-strdac16` | `signoff run signoff/strdac16.toml` on the strdac16 string, into build/signoff/strdac16 or the folder that SIGNOFF_FOLDERS names |
 
-The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff` with `make signoff-primitives` beside it at the lowest priority, and prints signoff/pending and the time of each part. It puts both sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
+The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff` with `make signoff-primitives` and then `make signoff-strdac16` beside it at the lowest priority, and prints signoff/pending and the time of each part. It puts the sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
 
 ## Sign-off
 
@@ -32,6 +69,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | cusplace/ | the library |
 | blocks/csdac9/ | sizing, schematic and layout generators of csdac9 |
 | blocks/primitives/ | sizing and generators of the primitives' test cells |
+| blocks/strdac16/ | sizing, schematic and layout generators of the strdac16 string |
 | rtl/ | the DEM encoder in Verilog |
 | tb/ | the encoder's Icarus testbench |
 | benches/ | ngspice decks and their post scripts |
