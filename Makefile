@@ -8,11 +8,13 @@ SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
 PRIMITIVE_CELLS := mirror_p4 diffpair_n mirror_p4_cascode diffpair_n_tail
 PRIMITIVE_VIEWS := $(PRIMITIVE_CELLS:%=build/gds/%.gds) $(PRIMITIVE_CELLS:%=build/spice/%.spice)
+STRDAC16_VIEWS := build/gds/strdac16_string.gds build/spice/strdac16_string.spice
 
-.PHONY: all install sizing schematic layout primitives check-layout encoder test signoff signoff-primitives \
-	crossings datasheet clean
+.PHONY: all install sizing schematic layout primitives strdac16 check-layout check-layout-csdac9 \
+	check-layout-string encoder test signoff \
+	signoff-primitives signoff-strdac16 crossings datasheet clean
 
-all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS)
+all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS) $(STRDAC16_VIEWS)
 
 # INSTALL
 install: build/.installed
@@ -44,9 +46,22 @@ build/primitives/sizing.json: build/.installed blocks/primitives/sizing.py block
 $(PRIMITIVE_VIEWS) &: build/primitives/sizing.json blocks/primitives/cells.py $(LIBRARY)
 	$(PYTHON) -m blocks.primitives.cells
 
+# STRDAC16
+strdac16: $(STRDAC16_VIEWS)
+build/strdac16/sizing.json: build/.installed blocks/strdac16/sizing.py blocks/csdac9/sizing.py signoff/strdac16.limits.toml \
+		cusplace/netlist.py
+	$(PYTHON) -m blocks.strdac16.sizing
+build/spice/strdac16_string.spice: build/strdac16/sizing.json blocks/strdac16/schematic.py cusplace/netlist.py
+	$(PYTHON) -m blocks.strdac16.schematic
+build/gds/strdac16_string.gds: build/strdac16/sizing.json blocks/strdac16/layout.py $(LIBRARY)
+	$(PYTHON) -m blocks.strdac16.layout
+
 # LAYOUT CHECK
-check-layout: build/gds/csdac9.gds
+check-layout: check-layout-csdac9 check-layout-string
+check-layout-csdac9: build/gds/csdac9.gds
 	$(PYTHON) -m cusplace.check build/gds/csdac9.gds
+check-layout-string: build/gds/strdac16_string.gds
+	$(PYTHON) -m cusplace.check build/gds/strdac16_string.gds
 
 # ENCODER
 ENCODER_CASES := ramp held random deltasigma
@@ -74,6 +89,8 @@ signoff: all
 	signoff run signoff/csdac9.toml --out $(SIGNOFF_FOLDERS)/csdac9
 signoff-primitives: all
 	signoff run signoff/primitives.toml --out $(SIGNOFF_FOLDERS)/primitives
+signoff-strdac16: all
+	signoff run signoff/strdac16.toml --out $(SIGNOFF_FOLDERS)/strdac16
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance

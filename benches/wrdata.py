@@ -46,8 +46,11 @@ def read_run(path, header):
 
 
 def post(argv, file_name, measure):
-    """A post script's main: measure(path) gives the figures, printed as name = value, or exit 1."""
-    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / file_name
+    """A post script's main: measure(path) gives the figures, printed as name = value, or exit 1.
+
+    path is argv[1], or file_name in the run folder, or the run folder itself where file_name is None.
+    """
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / (file_name or "")
     try:
         values = measure(path)
     except BenchError as error:

@@ -34,15 +34,29 @@ LIMITS = ROOT / "signoff" / "csdac9.limits.toml"
 SIZED_AT = ("tt", "ss_hot", "ff_cold")
 
 
+def read_limits(path, part, what):
+    """One kind of entry of a locked specification, a list of tables."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text()).get(part, [])
+    except FileNotFoundError:
+        raise SizingError(f"{path} does not exist, so the {what} can't be read") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} can't be read: {error}") from None
+
+
+def spec_row(name, path):
+    """A row of the locked specification by name."""
+    for row in read_limits(path, "spec", "limits"):
+        if row.get("name") == name:
+            return row
+    raise SizingError(f"{path} has no row {name}")
+
+
 def read_corners(path=LIMITS):
     """The corners of the locked specification, so that they are given once."""
     path = Path(path)
-    try:
-        entries = tomllib.loads(path.read_text()).get("corner", [])
-    except FileNotFoundError:
-        raise SizingError(f"{path} does not exist, so the corners can't be read") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} can't be read: {error}") from None
+    entries = read_limits(path, "corner", "corners")
     corners = {}
     for entry in entries:
         try:

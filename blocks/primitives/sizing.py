@@ -1,13 +1,12 @@
 import math
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from blocks.csdac9.sizing import (MODEL_PREFIX, STRIP_PITCH, SizingError, ceil_to, kit_library, kit_mismatch,
-                                  ngspice, read_corners, run)
+                                  ngspice, read_corners, run, spec_row)
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python3 -m blocks.primitives.sizing"
@@ -44,19 +43,10 @@ ROUNDS = 4
 
 def limit(name, path=LIMITS):
     """The max of a row of the locked specification."""
-    path = Path(path)
-    try:
-        rows = tomllib.loads(path.read_text()).get("spec", [])
-    except FileNotFoundError:
-        raise SizingError(f"{path} does not exist, so the limits can't be read") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} can't be read: {error}") from None
-    for row in rows:
-        if row.get("name") == name:
-            if not isinstance(row.get("max"), (int, float)):
-                raise SizingError(f"row {name} of {path} has no numeric max")
-            return float(row["max"])
-    raise SizingError(f"{path} has no row {name}")
+    row = spec_row(name, path)
+    if not isinstance(row.get("max"), (int, float)):
+        raise SizingError(f"row {name} of {path} has no numeric max")
+    return float(row["max"])
 
 
 # HAND EQUATIONS
