@@ -79,7 +79,7 @@ build/dem/%.trace: build/dem/encoder.vvp tests/cases/encoder/%.codes
 
 # TEST
 test: all check-layout encoder
-	$(PYTHON) -m pytest -q -rxX
+	$(PYTHON) -m pytest -q -rxX -m "not strdac16_bench"
 
 # SIGNOFF
 # The run folders lie outside the project where SIGNOFF_FOLDERS says so, so that the faults of one
@@ -89,8 +89,11 @@ signoff: all
 	signoff run signoff/csdac9.toml --out $(SIGNOFF_FOLDERS)/csdac9
 signoff-primitives: all
 	signoff run signoff/primitives.toml --out $(SIGNOFF_FOLDERS)/primitives
+# signoff run can't judge the string's dc rows yet (signoff/pending), so the strdac16 bench tests hold
+# the same figures to their limits after it.
 signoff-strdac16: all
 	signoff run signoff/strdac16.toml --out $(SIGNOFF_FOLDERS)/strdac16
+	$(PYTHON) -m pytest -q -rxX -m strdac16_bench tests/test_strdac16_bench.py
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance

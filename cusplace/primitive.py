@@ -44,7 +44,8 @@ class Primitive:
         return found
 
     def subcircuit(self, name=None, ports=None):
-        """The record's devices as one subcircuit named as the cell, its pin nets the ports in order of first pin.
+        """The record's devices as one subcircuit named as the cell, its pin nets the ports in order of first pin,
+        then any body net without a pin.
 
         A port that only a tap ring holds is kept and noted in the netlist. Any other port that no device uses
         is refused.
@@ -60,8 +61,13 @@ class Primitive:
         for pin in self.pins:
             if not isinstance(pin, Pin):
                 raise NetlistError(f"{name}: {pin!r} is not a pin of the record")
+        if ports is None and not self.pins:
+            raise NetlistError(f"{name} has no ports: the record holds no pin")
         if ports is None:
-            ports = list(dict.fromkeys(pin.net for pin in self.pins))
+            # A lone device draws no tap, so its body terminal is a port that the level above ties.
+            bodies = [record.terminals.get(key) for record in self.devices if isinstance(record, Device)
+                      and isinstance(record.terminals, dict) for key in ("b", "sub") if key in record.terminals]
+            ports = list(dict.fromkeys([pin.net for pin in self.pins] + bodies))
         elif not isinstance(ports, (list, tuple)):
             raise NetlistError(f"{name}: ports must be a list of net names, got {ports!r}")
         cell = Subcircuit(name, ports)

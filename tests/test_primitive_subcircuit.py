@@ -1,4 +1,3 @@
-import inspect
 from dataclasses import replace
 
 import klayout.db as db
@@ -9,14 +8,9 @@ from cusplace.mirror import mirror
 from cusplace.netlist import NetlistError, Subcircuit, write
 from cusplace.primitive import Device, Pin, Primitive
 from cusplace.resistor_array import resistor_array
-from cusplace.route import Canvas
 
 PFET = {"model": "pfet_g5v0d10v5", "w": 4.0, "l": 1.0, "fingers": 2}
 NFET = {"model": "nfet_g5v0d10v5", "w": 8.0, "l": 1.0, "fingers": 4}
-# The arrays can mark their tap rings' pins only once Canvas.pin takes tap_ring.
-RINGS_MARKED = "tap_ring" in inspect.signature(Canvas.pin).parameters
-NOT_MARKED = ("cusplace.array.draw does not mark the p-tap ring's pins as tap_ring yet, "
-              "so the ring-only VSS of a pfet array is refused as an open port")
 
 
 def new_layout():
@@ -53,7 +47,6 @@ def resistor_record(cell_name="divider"):
 
 # MIRROR, PFET
 
-@pytest.mark.xfail(not RINGS_MARKED, reason=NOT_MARKED, strict=True)
 def test_pfet_mirror_keeps_its_ring_only_substrate(tmp_path):
     layout = new_layout()
     primitive = mirror(layout, **PFET, ratio=(1, 4), name="bias")

@@ -1,4 +1,3 @@
-import inspect
 import os
 import re
 import subprocess
@@ -8,14 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cusplace.route import Canvas
-
 ROOT = Path(__file__).resolve().parents[1]
 SECTION = "## Using the library"
-# The mirror's ring-only VSS is accepted only once the arrays mark their tap rings' pins.
-RINGS_MARKED = "tap_ring" in inspect.signature(Canvas.pin).parameters
-NOT_MARKED = ("cusplace.array.draw does not mark the p-tap ring's pins as tap_ring yet, "
-              "so the mirror's ring-only VSS is refused as an open port")
 EXPECTED = {"bias_mirror": (".subckt bias_mirror VSS VDD IN OUT\n", 5),
             "divider": (".subckt divider TOP MID BOTTOM VSS\n", 4)}
 
@@ -33,7 +26,6 @@ def example(text):
     return found.group(1)
 
 
-@pytest.mark.xfail(not RINGS_MARKED, reason=NOT_MARKED, strict=True)
 def test_example_writes_gds_and_spice(tmp_path):
     code = example((ROOT / "README.md").read_text())
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]))

@@ -73,3 +73,9 @@ def test_refused_with_its_reason_and_no_cell(model, w, l, reason):
 
 def test_shortest_body_draws():
     assert resistor(fresh(), "res_xhigh_po", 0.35, 0.5).devices[0].l == 0.5
+
+
+def test_lone_resistor_takes_its_body_terminal_as_a_port():
+    layout = fresh()
+    drawn = resistor(layout, "res_xhigh_po", 5.73, 8.7, nets={"r0": "A", "r1": "B", "sub": "VSS"})
+    assert drawn.subcircuit().ports == ["A", "B", "VSS"]

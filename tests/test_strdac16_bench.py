@@ -9,6 +9,9 @@ import pytest
 
 from conftest import ROOT
 
+# These runs hold figures that signoff run can't judge yet, so they run in the block's sign-off part of CI.
+pytestmark = pytest.mark.strdac16_bench
+
 CONFIG = "signoff/strdac16.toml"
 SIZING = ROOT / "build" / "strdac16" / "sizing.json"
 BUILD = "python3 -m blocks.strdac16.sizing && python3 -m blocks.strdac16.schematic"

@@ -51,10 +51,10 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make encoder` | runs the DEM encoder's testbench under Icarus on every code sequence in tests/cases/encoder and checks each trace against equations (4), (6) and (13) |
 | `make crossings` | runs every bench once at the six crossings of signoff/csdac9_crossings.toml, and compliance over 40 samples at two of them, outside CI |
 | `make datasheet` | writes doc/datasheet.md and doc/img/ from the last sign-off run and its own `signoff sim` runs |
-| `make test` | builds as `make` does, runs `make check-layout` and `make encoder`, then runs the tests with pytest |
+| `make test` | builds as `make` does, runs `make check-layout` and `make encoder`, then runs the tests with pytest, all but the strdac16 bench tests, which `make signoff-strdac16` runs |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built, into build/signoff/csdac9 or the folder that SIGNOFF_FOLDERS names |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` on the test cells of the mirror and the differential pair, into build/signoff/primitives or the folder that SIGNOFF_FOLDERS names |
-| `make signoff-strdac16` | `signoff run signoff/strdac16.toml` on the strdac16 string, into build/signoff/strdac16 or the folder that SIGNOFF_FOLDERS names |
+| `make signoff-strdac16` | `signoff run signoff/strdac16.toml` on the strdac16 string, into build/signoff/strdac16 or the folder that SIGNOFF_FOLDERS names, then the strdac16 bench tests, which hold the string's dc figures to the rows' limits while signoff run can't judge them |
 
 The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff` with `make signoff-primitives` and then `make signoff-strdac16` beside it at the lowest priority, and prints signoff/pending and the time of each part. It puts the sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
 
