@@ -95,21 +95,24 @@ Without mismatch the INL, DNL and spread of the dc bench are the layout's system
 
 `.ci/run` on a clean clone of main, with an empty HOME and CI=true, pinned with `taskset -c 0,1`. The run after is of 8730813, whose benches and CI are those of b4b61cb, with nothing else on the machine. The run before is of edca7ee on two other cores of the same machine. For its first 35 minutes a run of the new benches went on beside it on the first two cores, so its times are somewhat high. The times of each sign-off group are signoff's own, and a fault's time runs from its patch to its last file.
 
-| Part | Line in the plan | Before, edca7ee | After, 8730813 |
-|---|---|---|---|
-| make | | not printed | 33 s |
-| make test | 5 min with make | 139 s of pytest | 197 s, 185 s of pytest |
-| csdac9 drc, lvs and pex | | 20 s, 24 s, 54 s | 19 s, 23 s, 46 s |
-| csdac9 spec | | 2061 s | 693 s |
-| csdac9 faults | | 744 s | 416 s |
-| unit_missized | | not printed | 415 s |
-| compliance_cliff | | not printed | 88 s |
-| centroid_broken, dummies_missing, ring_open | | not printed | 9 s, 8 s, 8 s, after compliance_cliff on the second core |
-| csdac9, make signoff | 20 min | not printed, its groups add up to 2903 s | 1110 s |
-| primitives | 4 min | 69 s of spec, after csdac9 | 870 s beside csdac9 at the lowest priority, so 0 s of the total |
-| total, ci wall time | 60 min | 3071 s | 1340 s |
+| Part | Line in the plan | Before, edca7ee | After, 8730813 | With the strdac16 string, a4a5939 |
+|---|---|---|---|---|
+| make | | not printed | 33 s | 39 s |
+| make test | 5 min with make | 139 s of pytest | 197 s, 185 s of pytest | 235 s, 222 s of pytest |
+| csdac9 drc, lvs and pex | | 20 s, 24 s, 54 s | 19 s, 23 s, 46 s | 20 s, 24 s, 47 s |
+| csdac9 spec | | 2061 s | 693 s | 730 s |
+| csdac9 faults | | 744 s | 416 s | 440 s |
+| unit_missized | | not printed | 415 s | not printed |
+| compliance_cliff | | not printed | 88 s | not printed |
+| centroid_broken, dummies_missing, ring_open | | not printed | 9 s, 8 s, 8 s, after compliance_cliff on the second core | not printed |
+| csdac9, make signoff | 20 min | not printed, its groups add up to 2903 s | 1110 s | 1172 s |
+| primitives | 4 min | 69 s of spec, after csdac9 | 870 s beside csdac9 at the lowest priority, so 0 s of the total | 901 s beside csdac9 at the lowest priority, so 0 s of the total |
+| strdac16 string, make signoff-strdac16 | 8 min | | | 58 s after the primitives, beside csdac9, so 0 s of the total |
+| total, ci wall time | 60 min | 3071 s | 1340 s | 1446 s |
 
 The sign-off of the primitives ends within csdac9's, so it adds nothing to the total. Its own groups took drc 33 s, lvs 38 s, pex 38 s, spec 858 s and faults 9 s of wall time, most of it waiting for a core.
+
+The last run is of a4a5939, the commit that adds the strdac16 string, with nothing else on the machine but two signoff sim runs of a few seconds on two other cores. Its sign-off took drc 7 s, lvs 1 s, pex 4 s and faults 2 s (segment_swapped), and its spec group judges nothing yet (signoff/pending). make signoff-strdac16 then runs the strdac16 bench tests, three signoff sim runs of 40 samples, in 49 s. Both follow the primitives' sign-off on the second core, and all three end at 959 s, before csdac9's sign-off at 1172 s.
 
 The median seconds of one run in the sign-off run after were dc 2.8 s, dem 3.3 s, compliance 5.6 s, settle 21.1 s and startup 5.3 s. The spec group ran 289 runs, 1282 s of simulation on two cores in 693 s.
 
@@ -117,12 +120,13 @@ The issue that asked for this measured 2751 s and 3614 s for the whole run befor
 
 ## The next release
 
-Neither block is built, so these are estimates from the run counts of their locked rows and planned faults, with the cost of a run taken from csdac9's benches above. A fault runs its row's runs one after another.
+Neither block was built when we wrote these estimates, which come from the run counts of their locked rows and planned faults, with the cost of a run taken from csdac9's benches above. A fault runs its row's runs one after another.
 
 | Block | Runs in the spec group | Runs in the faults | Cost of a run | Estimate on two cores | Line |
 |---|---|---|---|---|---|
 | strdac16 | 120 dc (inl, dnl), 3 dc (string_current), 3 settle | 120 dc (resistor_short), 3 settle or 120 dc (switch_open), a layout check | well under csdac9's, about 70 transistors and a small string | about 5 minutes | 8 minutes |
 | csdac6s | 120 dc, 3 compliance, 3 settle | 120 dc (weights_swapped), a layout check | 1.7 times csdac9's per iteration for 79 segments against 48, so about 5 s for an eleven-state dc run, 10 s for 20 compliance segments and 50 s for a settle run of four edges | about 6 minutes of spec and 11 of faults, about 17 in all | 15 minutes |
 
+- The strdac16 string alone measured 58 s in the run of a4a5939 above, with its dc bench as one operating point a run. The estimate below is for the whole block.
 - strdac16's dc bench reads its codes as a DC continuation, 15 code changes on a netlist of about a fifth of csdac9's, and its settle bench needs 1 ns steps over four steps of the code. If switch_open is judged by spec:dnl, its faults run 240 dc runs, which still fits.
 - csdac6s is over its line by about 2 minutes, almost all of it weights_swapped's 120 dc runs on one core. The fault can't run fewer, since its row has 40 samples at three corners. Either the eleven-state dc run falls to about 3.5 s, or csdac6s's sign-off runs beside csdac9's, whose faults leave one core idle for about 5 minutes.

@@ -85,13 +85,20 @@ The string is drawn by `cusplace.resistor_array.resistor_array`, with every conn
 
 ## Results
 
-The dc bench (benches/strdac16/dc.sp) holds VREFL and VREFH at their voltages, takes one operating point, and prints the current from VREFH and the INL and DNL of the sixteen tap voltages with an endpoint fit over codes 0 to 15. The figures below are from `signoff sim signoff/strdac16.toml dc --corner C --samples 40` on the extracted string, as tests/test_strdac16_bench.py runs it, in the clean-clone CI run of commit 17170f9.
+The dc bench (benches/strdac16/dc.sp) holds VREFL and VREFH at their voltages, takes one operating point, and prints the current from VREFH and the INL and DNL of the sixteen tap voltages with an endpoint fit over codes 0 to 15. The figures below are from `signoff sim signoff/strdac16.toml dc --corner C --samples 40` on the extracted string, as tests/test_strdac16_bench.py runs it, in the clean-clone CI run of commit a4a5939.
 
 | Corner | String current uA | Worst INL of 40 LSB | Worst DNL of 40 LSB |
 |---|---|---|---|
 | tt | 19.517 | 0.0154, sample 5 | 0.0117, sample 23 |
 | ss_hot | 17.036 | 0.0153, sample 5 | 0.0117, sample 23 |
 | ff_cold | 22.941 | 0.0155, sample 5 | 0.0118, sample 23 |
+
+At the two crossings of the string current, `signoff sim signoff/strdac16_crossings.toml dc --corner C --samples 0` on the extracted string of commit a4a5939 gave the current below. signoff's figure has no body temperature term, so the column with the kit's coefficients is the sizing's, and it is the one we judge.
+
+| Crossing | Temperature C | Resistors | signoff sim uA | sizing as simulated uA | sizing with the kit's coefficients uA |
+|---|---|---|---|---|---|
+| ff_cold_passives_high | -40 | high | 16.995 | 17.066 | 14.477 |
+| ss_hot_passives_low | 125 | low | 22.998 | 23.128 | 28.986 |
 
 - signoff draws the same 40 seeds at every corner, so the worst samples are the same ones.
 - The unit sigma from the 40 samples at tt is 0.326 %, against 0.319 % sized.
