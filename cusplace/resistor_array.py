@@ -167,9 +167,11 @@ def draw(canvas, units, segments, rows, columns, w_nm, l_nm, series, substrate, 
 
     # SEGMENTS
     pins = []
+    grid_box = db.Box()
     for segment in segments:
         x, y = origin(segment.row, segment.column)
         canvas.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, y))))
+        grid_box += poly.moved(db.Vector(x, y))
         bottom, top = shapes["bottom"].moved(db.Vector(x, y)), shapes["top"].moved(db.Vector(x, y))
         if segment.unit is None:
             pins += [(substrate, "met1", bottom), (substrate, "met1", top)]
@@ -178,9 +180,6 @@ def draw(canvas, units, segments, rows, columns, w_nm, l_nm, series, substrate, 
         if not segment.start_at_bottom:
             start, end = end, start
         pins += [(start, "met1", bottom), (end, "met1", top)]
-    grid_box = db.Box()
-    for segment in segments:
-        grid_box += poly.moved(db.Vector(*origin(segment.row, segment.column)))
     implants = body.implant_boxes(tech, grid_box)
     for layer, box in implants.items():
         canvas.shape(layer, box)
@@ -246,9 +245,7 @@ def draw(canvas, units, segments, rows, columns, w_nm, l_nm, series, substrate, 
         x, y = origin(segment.row, segment.column)
         owned = [pin for pin in active if pin[2].inside(db.Box(x, y + poly.bottom, x + poly.width(), y + poly.top))]
         router.instance(layout, cell, (x, y), owned)
-    for segment in segments:
         if segment.unit is None:
-            x, y = origin(segment.row, segment.column)
             router.obstacle("met1", db.Box(hole.left if segment.column == 0 else x, y + poly.bottom,
                                            hole.right if segment.column else x + poly.width(), y + poly.top))
     # The met2 over every head is kept for the head's net, since a long run of another net across a row

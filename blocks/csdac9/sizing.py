@@ -111,13 +111,14 @@ MODEL_PREFIX = "sky130_fd_pr__"
 
 # KIT
 
-def kit_library():
+def kit_library(folder="combined", what="model library"):
+    """The kit's sky130.lib.spice in one of its folders under libs.tech."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SizingError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+        raise SizingError(f"PDK_ROOT is not set, so the kit's {what} can't be found")
+    path = Path(root, f"sky130A/libs.tech/{folder}/sky130.lib.spice")
     if not path.is_file():
-        raise SizingError(f"the kit's model library {path} is missing")
+        raise SizingError(f"the kit's {what} {path} is missing")
     return path
 
 

@@ -1,8 +1,7 @@
-import os
 import sys
 from pathlib import Path
 
-from blocks.csdac9.sizing import SizingError, ngspice, printed
+from blocks.csdac9.sizing import SizingError, kit_library, ngspice, printed
 from blocks.strdac16 import schematic, sizing
 from cusplace.netlist import NetlistError, Subcircuit
 
@@ -20,13 +19,7 @@ DEVICES = ("cell", "generic")
 
 
 def separate_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set, so the kit's separate ngspice library can't be found")
-    path = Path(root, "sky130A/libs.tech/ngspice/sky130.lib.spice")
-    if not path.is_file():
-        raise SizingError(f"the kit's separate ngspice library {path} is missing")
-    return path
+    return kit_library("ngspice", "separate ngspice library")
 
 
 def unit_cells(record):
