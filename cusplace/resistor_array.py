@@ -111,7 +111,9 @@ def resistor_array(layout, units, w, l, series=1, parallel=1, model="res_xhigh_p
                    tech=None, placement=None, feeds=()):
     """Units of equal resistors, each parallel branches of series segments, point-symmetric about one centre.
 
-    units lists the (r0 net, r1 net) pair of every unit. Every row ends in a dummy segment on the substrate,
+    units lists the (r0 net, r1 net) pair of every unit. l is the segments' length, or a list with one length for
+    each unit, whose shorter segments sit centred in a place of the longest. Every row ends in a dummy segment
+    of the longest length on the substrate,
     and the array sits in a p-tap ring on the substrate. Each unit end net gets a met2 pin below the ring,
     in the order the units give, and the router makes every connection between heads and pins.
     placement, from place(), may be given in its stead for a layout with a pattern of its own.
@@ -127,7 +129,11 @@ def resistor_array(layout, units, w, l, series=1, parallel=1, model="res_xhigh_p
     ends = list(dict.fromkeys(net for pair in units for net in pair))
     if substrate in ends:
         raise LayoutError(f"the substrate {substrate} is also a unit end")
-    w_nm, l_nm = body.check_size(tech, model, w, l)
+    lengths = list(l) if isinstance(l, (list, tuple)) else [l] * len(units)
+    if len(lengths) != len(units):
+        raise LayoutError(f"{len(lengths)} lengths given for {len(units)} units")
+    lengths_nm = [body.check_size(tech, model, w, length)[1] for length in lengths]
+    w_nm = body.check_size(tech, model, w, lengths[0])[0]
     if not isinstance(feeds, (list, tuple)) or len(feeds) > 2 or len(set(feeds)) != len(feeds):
         raise LayoutError(f"feeds must name at most two different unit end nets, got {feeds!r}")
     for net in feeds:
@@ -137,14 +143,15 @@ def resistor_array(layout, units, w, l, series=1, parallel=1, model="res_xhigh_p
     with all_or_nothing(layout):
         canvas = Canvas(unique_name(layout, name or f"{model}_array_{len(units)}x{series}s{parallel}p"), tech,
                         layout)
-        drawn = draw(canvas, units, segments, rows, columns, w_nm, l_nm, series, substrate, ends, feeds)
+        drawn = draw(canvas, units, segments, rows, columns, w_nm, lengths_nm, series, substrate, ends, feeds)
     devices = []
     for segment in segments:
         if segment.unit is None:
             continue
         start, end = segment_nets(units, segment, series)
         devices.append(Device(f"R{segment.unit + 1}_{segment.branch + 1}_{segment.position + 1}", model,
-                              w_nm / 1000, l_nm / 1000, 1, {"r0": start, "r1": end, "sub": substrate}))
+                              w_nm / 1000, lengths_nm[segment.unit] / 1000, 1,
+                              {"r0": start, "r1": end, "sub": substrate}))
     devices.sort(key=lambda item: [int(part) for part in item.name[1:].split("_")])
     nets = {net for item in devices for net in item.terminals.values()}
     frame = drawn | {"segments": segments, "rows": rows, "columns": columns, "series": series,
@@ -153,26 +160,40 @@ def resistor_array(layout, units, w, l, series=1, parallel=1, model="res_xhigh_p
     return Primitive(canvas.top, devices, list(canvas.pins), nets, frame)
 
 
-def draw(canvas, units, segments, rows, columns, w_nm, l_nm, series, substrate, ends, feeds):
+def draw(canvas, units, segments, rows, columns, w_nm, lengths_nm, series, substrate, ends, feeds):
     tech = canvas.tech
     layout = canvas.layout
-    sketch = Sketch(tech)
-    shapes = body.draw_body(sketch, tech, w_nm, l_nm, implants=False)
-    cell, _ = sketch.commit(layout, f"{canvas.top.name}_segment")
+    kinds = {}
+    longest = max(lengths_nm)
+    for length in sorted(set(lengths_nm), reverse=True):
+        sketch = Sketch(tech)
+        shapes = body.draw_body(sketch, tech, w_nm, length, implants=False)
+        suffix = "" if length == longest else f"_l{length}"
+        kinds[length] = (sketch.commit(layout, f"{canvas.top.name}_segment{suffix}")[0], shapes)
+    cell, shapes = kinds[longest]
     poly = shapes["poly"]
     pitch = (poly.width() + GAP, poly.height() + GAP)
 
     def origin(row, column):
         return column * pitch[0], row * pitch[1] - poly.bottom
 
+    def view(segment):
+        """The segment's cell, shapes and origin, a shorter one moved up to sit centred in its place."""
+        length = longest if segment.unit is None else lengths_nm[segment.unit]
+        drawn_cell, drawn_shapes = kinds[length]
+        x, y = origin(segment.row, segment.column)
+        lift = tech.snap_down((poly.height() - drawn_shapes["poly"].height()) // 2)
+        return drawn_cell, drawn_shapes, x, y + poly.bottom - drawn_shapes["poly"].bottom + lift
+
     # SEGMENTS
     pins = []
     grid_box = db.Box()
     for segment in segments:
-        x, y = origin(segment.row, segment.column)
-        canvas.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x, y))))
-        grid_box += poly.moved(db.Vector(x, y))
-        bottom, top = shapes["bottom"].moved(db.Vector(x, y)), shapes["top"].moved(db.Vector(x, y))
+        drawn_cell, drawn_shapes, x, y = view(segment)
+        canvas.top.insert(db.CellInstArray(drawn_cell.cell_index(), db.Trans(db.Vector(x, y))))
+        grid_box += poly.moved(db.Vector(*origin(segment.row, segment.column)))
+        bottom = drawn_shapes["bottom"].moved(db.Vector(x, y))
+        top = drawn_shapes["top"].moved(db.Vector(x, y))
         if segment.unit is None:
             pins += [(substrate, "met1", bottom), (substrate, "met1", top)]
             continue
@@ -242,9 +263,10 @@ def draw(canvas, units, segments, rows, columns, w_nm, l_nm, series, substrate, 
         router.obstacle(layer, box)
     active = [pin for pin in pins if pin[0] != substrate]
     for segment in segments:
+        drawn_cell, drawn_shapes, x, y = view(segment)
+        owned = [pin for pin in active if pin[2].inside(drawn_shapes["poly"].moved(db.Vector(x, y)))]
+        router.instance(layout, drawn_cell, (x, y), owned)
         x, y = origin(segment.row, segment.column)
-        owned = [pin for pin in active if pin[2].inside(db.Box(x, y + poly.bottom, x + poly.width(), y + poly.top))]
-        router.instance(layout, cell, (x, y), owned)
         if segment.unit is None:
             router.obstacle("met1", db.Box(hole.left if segment.column == 0 else x, y + poly.bottom,
                                            hole.right if segment.column else x + poly.width(), y + poly.top))

@@ -279,22 +279,61 @@ def lanes_clash(lanes_above, lanes_below, pitch):
     return any(abs(upper.x - lower.x) < pitch for upper in lanes_above for lower in lanes_below)
 
 
-def route_channel(canvas, lanes_above, lanes_below, channel_top, ports, margin):
-    """One met2 track for each net below channel_top, met3 lanes from the pins down or up to it."""
+def track_spans(lanes, ports, ends, track_width):
+    """The x span of each net's track: its lanes, and the x that ends gives it, at least two widths long."""
+    spans = {}
+    for net in sorted({lane.net for lane in lanes} | set(ports)):
+        xs = [lane.x for lane in lanes if lane.net == net]
+        if not xs:
+            raise RouteError(f"port {net} has no device pin")
+        if net in (ends or {}):
+            xs.append(ends[net])
+        left = min(xs) - track_width // 2
+        spans[net] = (left, max(max(xs) + track_width // 2, left + 2 * track_width))
+    return spans
+
+
+def assign_tracks(spans, spacing, share=False):
+    """The track of each net from the top, 0 first: one a net in name order, or with share, the left-edge
+    fill, in which nets whose spans stand apart by spacing take one track."""
+    if not share:
+        return {net: index for index, net in enumerate(sorted(spans))}
+    ends = []
+    tracks = {}
+    for net in sorted(spans, key=lambda name: (spans[name][0], name)):
+        left, right = spans[net]
+        free = [index for index, end in enumerate(ends) if end + spacing <= left]
+        if free:
+            tracks[net] = free[0]
+            ends[free[0]] = right
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks
+
+
+def route_channel(canvas, lanes_above, lanes_below, channel_top, ports, margin, ends=None, share=False):
+    """A met2 track for each net below channel_top, met3 lanes from the pins down or up to it.
+
+    ends maps a net to an x that its track runs out to, so that the level above reaches it at the side.
+    With share, nets whose tracks stand apart along x take one track row (assign_tracks).
+    """
     tech = canvas.tech
     track_width = tech.via_pad("met2")
     pitch = tech.channel_pitch()
     half = tech.via_pad("met3") // 2
-    nets = sorted({lane.net for lane in lanes_above + lanes_below} | set(ports))
-    tracks = {}
-    y = channel_top - margin - track_width // 2
-    for net in nets:
-        tracks[net] = y
-        y -= pitch
-    channel_bottom = y + pitch - track_width // 2 - margin
+    lanes = lanes_above + lanes_below
+    try:
+        spans = track_spans(lanes, ports, ends, track_width)
+    except RouteError as error:
+        raise RouteError(f"{canvas.top.name}: {error}") from None
+    rows = assign_tracks(spans, tech.spacing("met2"), share)
+    top = channel_top - margin - track_width // 2
+    tracks = {net: top - row * pitch for net, row in rows.items()}
+    channel_bottom = top - max(rows.values()) * pitch - track_width // 2 - margin
 
     # Lanes: jog on the pin's layer, via stack up to met3, met3 down or up to the track
-    for lane in lanes_above + lanes_below:
+    for lane in lanes:
         canvas.wire(lane.net, lane.pin_layer, lane.jog, abs(lane.x - lane.pin_x))
         canvas.stack(lane.x, lane.pin_y, lane.pin_layer, "met3", lane.net)
         track_y = tracks[lane.net]
@@ -302,13 +341,9 @@ def route_channel(canvas, lanes_above, lanes_below, channel_top, ports, margin):
                                              lane.x + half, max(lane.pin_y, track_y) + half))
         canvas.stack(lane.x, track_y, "met2", "met3", lane.net)
 
-    # Tracks on met2, one net each
+    # Tracks on met2
     for net, track_y in tracks.items():
-        xs = [lane.x for lane in lanes_above + lanes_below if lane.net == net]
-        if not xs:
-            raise RouteError(f"port {net} has no device pin in {canvas.top.name}")
-        left = min(xs) - track_width // 2
-        right = max(max(xs) + track_width // 2, left + 2 * track_width)
+        left, right = spans[net]
         box = db.Box(left, track_y - track_width // 2, right, track_y + track_width // 2)
         canvas.wire(net, "met2", box)
         if net in ports:
@@ -684,10 +719,14 @@ class GridRouter:
 
 @dataclass
 class Instance:
+    """A placed Canvas or Primitive, with a map from its port nets to the nets above."""
     canvas: object
     x: int
     y: int
     nets: dict
+
+    def cell(self):
+        return self.canvas.top if isinstance(self.canvas, Canvas) else self.canvas.cell
 
 
 def assemble(canvas, instances, ports, order, origin, margin):
@@ -698,19 +737,18 @@ def assemble(canvas, instances, ports, order, origin, margin):
     """
     area = db.Box()
     for instance in instances:
-        canvas.top.insert(db.CellInstArray(instance.canvas.top.cell_index(),
-                                           db.Trans(db.Vector(instance.x, instance.y))))
-        area += instance.canvas.top.bbox().moved(db.Vector(instance.x, instance.y))
+        canvas.top.insert(db.CellInstArray(instance.cell().cell_index(), db.Trans(db.Vector(instance.x, instance.y))))
+        area += instance.cell().bbox().moved(db.Vector(instance.x, instance.y))
     for _, _, box in ports:
         area += box
     router = GridRouter(area.enlarged(margin, margin), canvas.tech, origin)
     for instance in instances:
         unknown = set(instance.nets) - {pin.net for pin in instance.canvas.pins}
         if unknown:
-            raise RouteError(f"{instance.canvas.top.name} has no port {', '.join(sorted(unknown))}")
+            raise RouteError(f"{instance.cell().name} has no port {', '.join(sorted(unknown))}")
         pins = [(instance.nets[pin.net], pin.layer, box_nm(pin.box).moved(db.Vector(instance.x, instance.y)))
                 for pin in instance.canvas.pins if pin.net in instance.nets]
-        router.instance(canvas.layout, instance.canvas.top, (instance.x, instance.y), pins)
+        router.instance(canvas.layout, instance.cell(), (instance.x, instance.y), pins)
         for pin in pins:
             router.pin(*pin)
     for net, layer, box in ports:

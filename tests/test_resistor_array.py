@@ -108,3 +108,29 @@ def test_routing_leaves_no_short_or_open(drawn):
 
 def test_centroids_of_the_drawn_units_are_at_the_centre(drawn):
     assert all(abs(x) < 1e-9 and abs(y) < 1e-9 for x, y in drawn.frame["centroids"].values())
+
+
+# UNITS OF THEIR OWN LENGTH
+
+def test_a_shorter_unit_sits_centred_in_its_places():
+    layout = fresh()
+    lengths = [8.7, 7.83, 8.7, 8.7]
+    drawn = resistor_array(layout, chain(4), 5.73, lengths, series=2, parallel=2, name="short")
+    assert {device.l for device in drawn.devices if device.name.startswith("R2_")} == {7.83}
+    assert {device.l for device in drawn.devices if not device.name.startswith("R2_")} == {8.7}
+    assert drawn.frame["router"].check() == []
+    centres = {}
+    for instance in drawn.cell.each_inst():
+        if "segment" in instance.cell.name:
+            centre = instance.cell.bbox().transformed(instance.trans).center().y
+            centres.setdefault(instance.cell.name, set()).add(centre)
+    rows = centres.pop("short_segment")
+    assert list(centres) == ["short_segment_l7830"]
+    assert all(min(abs(centre - row) for row in rows) <= 5 for centre in centres["short_segment_l7830"])
+
+
+def test_lengths_for_every_unit_or_refused():
+    layout = fresh()
+    with pytest.raises(LayoutError, match="3 lengths given for 4 units"):
+        resistor_array(layout, chain(4), 5.73, [8.7, 8.7, 8.7], series=2, parallel=2)
+    assert not list(layout.each_cell())
