@@ -8,11 +8,14 @@ SPICE := $(CELLS:%=build/spice/%.spice) build/spice/csdac9.spice
 LIBRARY := $(wildcard cusplace/*.py)
 PRIMITIVE_CELLS := mirror_p4 diffpair_n mirror_p4_cascode diffpair_n_tail
 PRIMITIVE_VIEWS := $(PRIMITIVE_CELLS:%=build/gds/%.gds) $(PRIMITIVE_CELLS:%=build/spice/%.spice)
-STRDAC16_VIEWS := build/gds/strdac16_string.gds build/spice/strdac16_string.spice
+STRDAC16_CELLS := strdac16_string strdac16_tree strdac16
+STRDAC16_GDS := $(STRDAC16_CELLS:%=build/gds/%.gds)
+STRDAC16_SPICE := $(STRDAC16_CELLS:%=build/spice/%.spice)
+STRDAC16_VIEWS := $(STRDAC16_GDS) $(STRDAC16_SPICE)
 
 .PHONY: all install sizing schematic layout primitives strdac16 check-layout check-layout-csdac9 \
 	check-layout-string encoder test signoff \
-	signoff-primitives signoff-strdac16 crossings datasheet clean
+	signoff-primitives signoff-strdac16 crossings crossings-csdac9 crossings-strdac16 datasheet clean
 
 all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS) $(STRDAC16_VIEWS)
 
@@ -48,13 +51,16 @@ $(PRIMITIVE_VIEWS) &: build/primitives/sizing.json blocks/primitives/cells.py $(
 
 # STRDAC16
 strdac16: $(STRDAC16_VIEWS)
-build/strdac16/sizing.json: build/.installed blocks/strdac16/sizing.py blocks/csdac9/sizing.py signoff/strdac16.limits.toml \
-		cusplace/netlist.py
+build/strdac16/sizing.json: build/.installed blocks/strdac16/sizing.py blocks/strdac16/switches.py \
+		blocks/csdac9/sizing.py signoff/strdac16.limits.toml signoff/strdac16_crossings.toml cusplace/netlist.py
 	$(PYTHON) -m blocks.strdac16.sizing
-build/spice/strdac16_string.spice: build/strdac16/sizing.json blocks/strdac16/schematic.py cusplace/netlist.py
+$(STRDAC16_SPICE) &: build/strdac16/sizing.json blocks/strdac16/schematic.py cusplace/netlist.py
 	$(PYTHON) -m blocks.strdac16.schematic
+# The string's layout is a target of its own, which the layout fault of the string builds alone.
 build/gds/strdac16_string.gds: build/strdac16/sizing.json blocks/strdac16/layout.py $(LIBRARY)
-	$(PYTHON) -m blocks.strdac16.layout
+	$(PYTHON) -m blocks.strdac16.layout strdac16_string
+build/gds/strdac16_tree.gds build/gds/strdac16.gds &: build/strdac16/sizing.json blocks/strdac16/layout.py $(LIBRARY)
+	$(PYTHON) -m blocks.strdac16.layout strdac16_tree strdac16
 
 # LAYOUT CHECK
 check-layout: check-layout-csdac9 check-layout-string
@@ -89,30 +95,38 @@ signoff: all
 	signoff run signoff/csdac9.toml --out $(SIGNOFF_FOLDERS)/csdac9
 signoff-primitives: all
 	signoff run signoff/primitives.toml --out $(SIGNOFF_FOLDERS)/primitives
-# signoff run can't judge the string's dc rows yet (signoff/pending), so the strdac16 bench tests hold
-# the same figures to their limits after it.
+# The strdac16 bench tests compare the runs that signoff run has just made with the sizing.
 signoff-strdac16: all
 	signoff run signoff/strdac16.toml --out $(SIGNOFF_FOLDERS)/strdac16
-	$(PYTHON) -m pytest -q -rxX -m strdac16_bench tests/test_strdac16_bench.py
+	STRDAC16_SIGNOFF_RUN=$(SIGNOFF_FOLDERS)/strdac16 $(PYTHON) -m pytest -q -rxX -m strdac16_bench tests/test_strdac16_bench.py
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance
 # over 40 samples at the two that leave the output the least room.
+# strdac16's dc and settle benches, each a single short run, go once to each crossing of
+# signoff/strdac16_crossings.toml, beside the string current by hand with the kit's coefficients.
 CROSSINGS = $(shell $(PYTHON) doc/crossings.py --names)
-crossings: all
+STRDAC16_CROSSINGS = $(shell $(PYTHON) doc/crossings.py --design strdac16 --names)
+crossings: crossings-csdac9 crossings-strdac16
+crossings-csdac9: all
 	signoff sim signoff/csdac9_crossings.toml dc compliance settle startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim signoff/csdac9_crossings.toml compliance --corner ss_cold,ff_hot_low --samples 40 --out build/crossings/mismatch
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings_values.csv
+crossings-strdac16: all
+	signoff sim signoff/strdac16_crossings.toml dc settle --corner $(STRDAC16_CROSSINGS) --samples 0 --out build/crossings/strdac16/nominal
+	$(PYTHON) doc/crossings.py --design strdac16 build/crossings/strdac16 doc/strdac16_crossings_values.csv
 
 # DATASHEET
-# From the last signoff run in build/signoff/csdac9 and its own runs for the curves. The compliance
-# curves take steps of 0.05 s, where the bench takes 1 s.
+# From the last signoff runs in build/signoff/csdac9 and build/signoff/strdac16 and its own runs for
+# the curves. The compliance curves take steps of 0.05 s, where the bench takes 1 s. strdac16's
+# transfer comes from the nominal dc runs of its signoff run.
 CURVE_STEP = 0.05
 datasheet: all
 	signoff sim signoff/csdac9.toml dc --corner tt,ss_hot,ff_cold --out build/datasheet/dc
 	signoff sim signoff/csdac9.toml compliance --corner ss_hot --samples 0 --at step=$(CURVE_STEP) --out build/datasheet/compliance
 	signoff sim signoff/csdac9.toml settle --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/settle
 	signoff sim signoff/csdac9.toml startup --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/startup
+	signoff sim signoff/strdac16.toml settle --corner tt,ss_hot,ff_cold --samples 0 --out build/datasheet/strdac16_settle
 	$(PYTHON) doc/datasheet.py
 
 clean:

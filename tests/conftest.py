@@ -28,8 +28,9 @@ FIGURES = []
 def pytest_configure(config):
     config.addinivalue_line("markers", "spice: runs ngspice on the kit's models (one thread per run)")
     config.addinivalue_line("markers", "slow: 40 mismatch samples under signoff sim")
-    config.addinivalue_line("markers", "strdac16_bench: the strdac16 dc bench on the extracted string, which "
-                                       "make signoff-strdac16 runs after its sign-off in place of make test")
+    config.addinivalue_line("markers", "strdac16_bench: the strdac16 benches on the extracted block against the "
+                                       "sizing, which make signoff-strdac16 runs after its sign-off in place of "
+                                       "make test")
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from blocks.csdac9.sizing import SizingError, kit_library, ngspice, printed
-from blocks.strdac16 import schematic, sizing, temperature
+from blocks.strdac16 import schematic, sizing, switches, temperature
 from cusplace.netlist import NetlistError, Subcircuit
 
 SAMPLES = 40
@@ -18,8 +18,19 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def record(kit):
-    return sizing.size(kit)
+def measured():
+    """Made-up switch and inverter resistances of 2 kOhm and switch sides of 10 fF at every corner, crossing, width
+    and tap, so that the string's tests run without the switches' ngspice runs."""
+    every = {**sizing.CORNERS, **switches.read_crossings(sizing.CROSSINGS_FILE, sizing.CORNERS)}
+    return {name: {"switch": {width: [2e3] * sizing.UNITS for width in switches.SWITCH_WIDTHS},
+                   "pulldown": {width: 2e3 for width in switches.INVERTER_WIDTHS},
+                   "pullup": {width: 2e3 for width in switches.INVERTER_WIDTHS},
+                   "side_capacitance": {width: 10e-15 for width in switches.SWITCH_WIDTHS}} for name in every}
+
+
+@pytest.fixture(scope="module")
+def record(kit, measured):
+    return sizing.size(kit, measured=measured)
 
 
 def written(record, folder):
@@ -50,6 +61,18 @@ def test_unit_sigma_against_hand_number(kit):
     assert sizing.unit_sigma(kit, 5.73, 8.955, 2, 2) == pytest.approx(0.00319233, rel=1e-5)
     assert sizing.inl_sigma(0.00319233, 16, 8) == pytest.approx(2 * 0.00319233)
     assert sizing.dnl_sigma(0.00319233, 16) == pytest.approx(0.00319233 * math.sqrt(15 / 16))
+
+
+def test_record_holds_the_tree(record, measured):
+    assert record["lengths"] == [record["unit"]["l"]] * 16
+    assert set(record["switch_resistance_ohm"]) == set(record["path_resistance_ohm"]) == set(measured)
+    assert set(record["settle_estimate"]) == set(sizing.CORNERS)
+    assert schematic.read_switches(record) == (record["switch"], record["inverter"])
+    assert "Switch tree of nfet W 1 um and pfet W 2 um, L 0.5 um" in sizing.tables(record)
+    estimate = record["settle_estimate"]["tt"]
+    assert list(estimate["node_capacitance_pf"]) == ["tap", "node1", "node2", "node3", "out"]
+    assert sum(estimate["node_capacitance_pf"].values()) == pytest.approx(estimate["capacitance_pf"])
+    assert "| tt | " in sizing.tables(record).split("Settling estimate")[1]
 
 
 # TEMPERATURE
@@ -105,23 +128,23 @@ def test_temperature_term_against_ngspice(kit, tmp_path):
 
 # SIZING LIMITS
 
-def test_sigma_bar_either_side(kit, record):
+def test_sigma_bar_either_side(kit, measured, record):
     sigma = record["sigma_unit_pct"] / 100
-    assert sizing.size(kit, sigma_bar=sigma * 1.001)["sigma_unit_pct"] == record["sigma_unit_pct"]
+    assert sizing.size(kit, sigma_bar=sigma * 1.001, measured=measured)["sigma_unit_pct"] == record["sigma_unit_pct"]
     with pytest.raises(SizingError, match="over the bar"):
-        sizing.size(kit, sigma_bar=sigma * 0.999)
+        sizing.size(kit, sigma_bar=sigma * 0.999, measured=measured)
 
 
-def test_one_segment_a_unit_misses_the_sigma_bar(kit):
+def test_one_segment_a_unit_misses_the_sigma_bar(kit, measured):
     with pytest.raises(SizingError, match="over the bar"):
-        sizing.size(kit, series=1, parallel=1)
+        sizing.size(kit, series=1, parallel=1, measured=measured)
 
 
-def test_centring_limit_either_side(kit, record):
+def test_centring_limit_either_side(kit, measured, record):
     shift = record["r_total_balanced_ohm"] / record["r_total_planned_ohm"] - 1
-    assert sizing.size(kit, centring_limit=shift * 1.01)["unit"] == record["unit"]
+    assert sizing.size(kit, centring_limit=shift * 1.01, measured=measured)["unit"] == record["unit"]
     with pytest.raises(SizingError, match="past the"):
-        sizing.size(kit, centring_limit=shift * 0.99)
+        sizing.size(kit, centring_limit=shift * 0.99, measured=measured)
 
 
 @pytest.mark.parametrize("value", [13.99, 30.01, 14.01, 29.99])
@@ -144,9 +167,9 @@ def test_extremes_in_both_orders():
 
 # REFUSALS
 
-def test_width_the_kit_lacks_is_refused(kit, record):
+def test_width_the_kit_lacks_is_refused(kit, measured, record):
     with pytest.raises(SizingError, match="no width 3"):
-        sizing.size(kit, width=3.0)
+        sizing.size(kit, width=3.0, measured=measured)
     cell = Subcircuit("strdac16_string", ["VREFL", "VREFH", "VSS"])
     with pytest.raises(NetlistError, match="no width 3"):
         schematic.add_unit(cell, 1, "VREFL", "VREFH", {**record["unit"], "w": 3.0})

@@ -8,60 +8,61 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wrdata import BenchError, post, read_run  # noqa: E402
 
 CODES = 16
-UNITS = 16
 VREFL = 0.5
 VREFH = 1.5
 # The deck's ideal sources set both ends, so a larger difference means that the deck is not the one measured.
 SOURCE_TOLERANCE = 1e-6
-TAPS_FILE = "dc_taps.txt"
+OUT_FILE = "dc_out.txt"
 STRING_FILE = "dc_string.txt"
-TAPS_COLUMNS = ["tap", "voltage"]
-STRING_COLUMNS = ["point", "string"]
+OUT_COLUMNS = ["code", "output"]
+STRING_COLUMNS = ["point", "string", "vrefl", "vrefh"]
 
 
-def read_taps(path):
-    """Voltages of taps 0 to 16 in V, tap 0 being VREFL and tap 16 VREFH."""
-    rows = read_run(path, TAPS_COLUMNS)
-    if len(rows) != UNITS + 1:
-        raise BenchError(f"{path} holds {len(rows)} taps, not {UNITS + 1}")
-    for expected, (tap, _) in enumerate(rows):
-        if abs(tap - expected) > 1e-6:
-            raise BenchError(f"{path} holds tap {tap:g} where tap {expected} belongs")
-    return [voltage for _, voltage in rows]
+def read_outputs(path):
+    """OUT in V at codes 0 to 15."""
+    rows = read_run(path, OUT_COLUMNS)
+    if len(rows) != CODES:
+        raise BenchError(f"{path} holds {len(rows)} codes, not {CODES}")
+    for expected, (code, _) in enumerate(rows):
+        if abs(code - expected) > 1e-6:
+            raise BenchError(f"{path} holds code {code:g} where code {expected} belongs")
+    return [output for _, output in rows]
 
 
 def read_string(path):
-    """The current drawn from VREFH in A."""
+    """The current drawn from VREFH in A, and VREFL and VREFH in V, from one operating point."""
     rows = read_run(path, STRING_COLUMNS)
     if len(rows) != 1:
         raise BenchError(f"{path} holds {len(rows)} operating points, not 1")
-    return rows[0][1]
+    _, current, low, high = rows[0]
+    return current, low, high
 
 
-def figures(taps, current):
-    """String current in uA, endpoint INL and DNL of codes 0 to 15 in LSB, and the spread of the 16 units in %."""
-    if len(taps) != UNITS + 1:
-        raise BenchError(f"{len(taps)} taps given, not {UNITS + 1}")
-    for name, voltage, expected in (("VREFL", taps[0], VREFL), ("VREFH", taps[-1], VREFH)):
+def figures(outputs, current, low=VREFL, high=VREFH):
+    """String current in uA, endpoint INL and DNL of codes 0 to 15 in LSB, and the spread of the 15 steps in %.
+
+    A step that falls or stays flat is measured, not refused, since a switch that never closes makes one.
+    """
+    if len(outputs) != CODES:
+        raise BenchError(f"{len(outputs)} outputs given, not {CODES}")
+    for name, voltage, expected in (("VREFL", low, VREFL), ("VREFH", high, VREFH)):
         if abs(voltage - expected) > SOURCE_TOLERANCE:
             raise BenchError(f"{name} sits at {voltage:.6g} V, not {expected:g} V")
     if not current > 0:
         raise BenchError(f"the string draws {current * 1e6:.4g} uA from VREFH, no current")
-    units = [above - below for below, above in zip(taps, taps[1:])]
-    for index, unit in enumerate(units, start=1):
-        if not unit > 0:
-            raise BenchError(f"the transfer does not rise across unit {index} "
-                             f"(tap {index - 1} at {taps[index - 1]:.6g} V, tap {index} at {taps[index]:.6g} V)")
-    outputs = taps[:CODES]
+    if not outputs[-1] > outputs[0]:
+        raise BenchError(f"OUT does not rise from code 0 ({outputs[0]:.6g} V) to code {CODES - 1} "
+                         f"({outputs[-1]:.6g} V), so no endpoint fit")
+    steps = [above - below for below, above in zip(outputs, outputs[1:])]
     lsb = (outputs[-1] - outputs[0]) / (CODES - 1)
     inl = max(abs((output - outputs[0]) / lsb - code) for code, output in enumerate(outputs))
-    dnl = max(abs(step / lsb - 1) for step in units[:CODES - 1])
-    spread = 100 * statistics.stdev(units) / statistics.mean(units)
+    dnl = max(abs(step / lsb - 1) for step in steps)
+    spread = 100 * statistics.stdev(steps) / statistics.mean(steps)
     return {"string_ua": current * 1e6, "inl_lsb": inl, "dnl_lsb": dnl, "unit_spread_pct": spread}
 
 
 def measure(folder):
-    return figures(read_taps(folder / TAPS_FILE), read_string(folder / STRING_FILE))
+    return figures(read_outputs(folder / OUT_FILE), *read_string(folder / STRING_FILE))
 
 
 def main(argv):

@@ -6,12 +6,15 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from blocks.csdac9.sizing import SIZED_AT, SizingError, kit_library, read_corners, spec_row
+from blocks.strdac16 import switches
 from cusplace.netlist import KIT_RESISTORS
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python3 -m blocks.strdac16.sizing"
 LIMITS = ROOT / "signoff" / "strdac16.limits.toml"
 CORNERS = read_corners(LIMITS)
+CROSSINGS_FILE = ROOT / "signoff" / "strdac16_crossings.toml"
+FOLDER = ROOT / "build" / "strdac16" / "switches"
 
 # DESIGN TARGETS
 
@@ -330,9 +333,21 @@ def centre(kit, w, series, parallel, found, low, high, units=UNITS):
     return (below + above) / 2
 
 
+def taps(units=UNITS, vrefl=VREFL, vrefh=VREFH):
+    """Ideal voltages of the taps that codes 0 to units - 1 select."""
+    return [vrefl + (vrefh - vrefl) * k / units for k in range(units)]
+
+
+def measure_switches(corners=CORNERS, crossings=CROSSINGS_FILE, folder=FOLDER):
+    """Switch and inverter resistances at every corner of the specification and every crossing."""
+    every = {**corners, **switches.read_crossings(crossings, corners)}
+    return switches.measure(every, taps(), folder)
+
+
 def size(kit=None, width=WIDTH, series=SERIES, parallel=PARALLEL, sigma_bar=SIGMA_BAR,
-         centring_limit=CENTRING_LIMIT, corners=CORNERS, limits=LIMITS):
-    """The whole sizing. Returns the record for sizing.json."""
+         centring_limit=CENTRING_LIMIT, corners=CORNERS, limits=LIMITS, measured=None):
+    """The whole sizing, with ngspice runs of the switches unless measured gives their resistances. Returns the
+    record for sizing.json."""
     kit = kit or read_kit()
     widths = KIT_RESISTORS[MODEL]
     if not any(abs(width - allowed) < 1e-6 for allowed in widths):
@@ -354,11 +369,16 @@ def size(kit=None, width=WIDTH, series=SERIES, parallel=PARALLEL, sigma_bar=SIGM
     simulated = currents(kit, unit, found, False)
     judge_currents(tempered, low, high, "with the kit's coefficients")
     judge_currents(simulated, low, high, "as ngspice simulates it")
+    if measured is None:
+        measured = measure_switches(corners)
+    tree = switches.size(measured, list(corners), resistance, UNITS)
     code = UNITS // 2
     return {
         "generated_by": COMMAND,
         "unit": unit,
         "units": UNITS,
+        # One length a unit, which the schematic and the layout both read.
+        "lengths": [unit["l"]] * UNITS,
         "vrefl": VREFL,
         "vrefh": VREFH,
         "r_unit_ohm": resistance,
@@ -377,6 +397,7 @@ def size(kit=None, width=WIDTH, series=SERIES, parallel=PARALLEL, sigma_bar=SIGM
         "string_current_as_simulated_ua": simulated,
         "string_current_limits_ua": [low, high],
         "cases": {name: {"temp": temp, "res": res} for name, (temp, res) in found.items()},
+        **tree,
         "kit": asdict(kit),
     }
 
@@ -403,6 +424,47 @@ def tables(record):
     for name, case in record["cases"].items():
         out.append(f"| {name} | {case['temp']:g} | {case['res']} | {record['string_current_ua'][name]:.3f} | "
                    f"{record['string_current_as_simulated_ua'][name]:.3f} |")
+    return "\n".join(out + ["", switch_tables(record)])
+
+
+def describe(pair):
+    nfet, pfet = pair["nfet"], pair["pfet"]
+    return f"nfet W {nfet['w']:g} um and pfet W {pfet['w']:g} um, L {nfet['l']:g} um"
+
+
+def switch_tables(record):
+    judged = record["settle_estimate"]
+    label = lambda name: name if name in judged else f"{name} (crossing)"
+    resistance = record["switch_resistance_ohm"]
+    out = [f"Switch tree of {describe(record['switch'])}, {switches.SWITCHES_IN_PATH} switches a path, "
+           f"limit {record['path_limit_ohm'] / 1e3:g} kOhm at the specification's corners\n",
+           "| Corner | R_TG code 0 kOhm | R_TG code 8 kOhm | R_TG code 15 kOhm | worst path kOhm | at code |",
+           "|---|---|---|---|---|---|"]
+    for name, row in resistance.items():
+        _, code, path = switches.worst_path({name: row})
+        out.append(f"| {label(name)} | {row[0] / 1e3:.3f} | {row[8] / 1e3:.3f} | {row[15] / 1e3:.3f} | "
+                   f"{path / 1e3:.3f} | {code} |")
+    edge = record["inverter_edge"]
+    out += ["", f"Bit inverters of {describe(record['inverter'])}, into {edge['load_ff']:.1f} fF of switch gates, "
+            f"limit {edge['limit_ns']:g} ns on R C at the specification's corners\n",
+            "| Corner | pull-down at VDD/2 kOhm | pull-up at VDD/2 kOhm | R C ns |", "|---|---|---|---|"]
+    for name, rc in edge["rc_ns"].items():
+        out.append(f"| {label(name)} | {edge['pulldown_ohm'][name] / 1e3:.3f} | {edge['pullup_ohm'][name] / 1e3:.3f} | "
+                   f"{rc:.3f} |")
+    first = next(iter(judged.values()))
+    nodes = list(first["node_capacitance_pf"])
+    out += ["", f"Settling estimate of the step to code {first['code']}, "
+            f"ln({switches.SETTLE_STEP / switches.SETTLE_BAND:g}) times the Elmore tau of the path from the tap "
+            f"through {switches.SWITCHES_IN_PATH} switches to OUT, each node with its switch sides and wiring, "
+            f"OUT also with the {switches.LOAD * 1e12:g} pF load\n",
+            "| Corner | tap source kOhm | switches kOhm | switch side fF | "
+            + " | ".join(f"{node} fF" for node in nodes) + " | tau ns | to 0.5 LSB ns |",
+            "|" + "---|" * (len(nodes) + 6)]
+    for name, estimate in judged.items():
+        out.append(f"| {name} | {estimate['source_ohm'] / 1e3:.3f} | {estimate['switches_ohm'] / 1e3:.3f} | "
+                   f"{estimate['side_capacitance_pf'] * 1e3:.2f} | "
+                   + " | ".join(f"{estimate['node_capacitance_pf'][node] * 1e3:.1f}" for node in nodes)
+                   + f" | {estimate['tau_ns']:.3f} | {estimate['time_ns']:.2f} |")
     return "\n".join(out)
 
 
