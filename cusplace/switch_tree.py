@@ -185,7 +185,8 @@ def draw(layout, levels, switch, inverter, inputs, output, bits, supply, ground,
 
     records = [Device(label, part.size["model"], part.size["w"], part.size["l"], part.size["fingers"],
                       dict(part.nets)) for label, part in devices]
-    frame = {"columns": len(upper), "channel": (n_outer.top, p_outer.bottom), "pitch": pitch}
+    frame = {"columns": len(upper), "channel": (n_outer.top, p_outer.bottom), "pitch": pitch,
+             "track_rows": max(rows.values()) + 1, "channel_nets": len(rows)}
     return Primitive(canvas.top, records, canvas.pins, set(ports) | {supply, ground} | nets, frame)
 
 

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import importlib.util
 import io
 import json
 import math
@@ -25,8 +26,23 @@ import settle_post
 import startup_post
 from wrdata import BenchError, read_run
 
+
+def bench_module(name, path):
+    specification = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+# strdac16's post scripts have the same module names as csdac9's, so they are loaded by path.
+strdac16_dc = bench_module("strdac16_dc_post", "benches/strdac16/dc_post.py")
+strdac16_settle = bench_module("strdac16_settle_post", "benches/strdac16/settle_post.py")
+
 CONFIG = Path("signoff/csdac9.toml")
 SIGNOFF = Path("build/signoff/csdac9")
+STRDAC16_CONFIG = Path("signoff/strdac16.toml")
+STRDAC16_SIGNOFF = Path("build/signoff/strdac16")
+PARTS = ("csdac9", "strdac16")
 SIMS = Path("build/datasheet")
 CROSSINGS = Path("doc/crossings_values.csv")
 GDS = Path("build/gds")
@@ -43,6 +59,10 @@ CROSSING_COLUMNS = ["crossing", "row", "value", "unit"]
 LARGEST_IMAGE = 150_000
 LSB_VOLTS = settle_post.LSB
 CELLS = ("csdac9_seg", "csdac9_slice", "csdac9_bias", "csdac9_array", "csdac9")
+STRDAC16_CELLS = ("strdac16_string", "strdac16_tree", "strdac16")
+STRDAC16_LSB_VOLTS = strdac16_settle.LSB
+# Time shown before and after each judged edge of the strdac16 settle bench, in s
+STEP_WINDOW = (-5e-9, 40e-9)
 SIM_ARGUMENTS = {
     "dc": "--corner tt,ss_hot,ff_cold",
     "compliance": f"--corner ss_hot --samples 0 --at step={CURVE_STEP}",
@@ -266,7 +286,7 @@ def results(rows, values, table):
     return found
 
 
-def read_report(path):
+def read_report(path, cells=CELLS):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -276,7 +296,7 @@ def read_report(path):
         raise DatasheetError(f"{path} can't be read: {error}") from None
     figures = report.get("figures", {})
     areas = {}
-    for cell in CELLS:
+    for cell in cells:
         if f"{cell}.area_um2" not in figures:
             raise DatasheetError(f"{path} holds no area of {cell}")
         areas[cell] = number(str(figures[f"{cell}.area_um2"]), f"{path}, area of {cell}")
@@ -325,18 +345,23 @@ def measured(function, *arguments):
         raise DatasheetError(str(error)) from None
 
 
-def static_curves(folder, samples, corners=CORNERS):
-    """I(OUTP) in A of every sample at each corner, one list of nine codes a sample."""
-    return {corner: [measured(dc_post.read_currents, run / dc_post.FILE_NAME)
-                     for run in bench_runs(folder, corner, samples)]
+def static_curves(folder, samples, corners=CORNERS, read=dc_post.read_currents, file_name=dc_post.FILE_NAME):
+    """The transfer of every sample at each corner, one list of codes a sample, by default csdac9's I(OUTP) in A."""
+    return {corner: [measured(read, run / file_name) for run in bench_runs(folder, corner, samples)]
             for corner in corners}
+
+
+def transient_runs(folder, file_name, columns, corners=CORNERS):
+    """The rows of the nominal run of a transient bench at each corner."""
+    return {run.name: measured(read_run, run / file_name, columns)
+            for corner in corners for run in bench_runs(folder, corner, 0)}
 
 
 def linearity(currents):
     """Signed endpoint INL per code and DNL per step, in LSB."""
     lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
     if not lsb > 0:
-        raise DatasheetError("a transfer does not rise from code 0 to code 8")
+        raise DatasheetError(f"a transfer does not rise from code 0 to code {len(currents) - 1}")
     inl = [(current - currents[0]) / lsb - code for code, current in enumerate(currents)]
     dnl = [(after - before) / lsb - 1 for before, after in zip(currents, currents[1:])]
     return inl, dnl
@@ -368,29 +393,33 @@ def save(figure, path, source):
     Image.open(buffer).convert("RGB").quantize(128).save(path, optimize=True)
 
 
-def plot_static(curves, path, source):
-    """Transfer, INL and DNL against code at each corner, band over the samples; returns what it drew."""
+def plot_static(curves, path, source, quantity=("I(OUTP)", "uA", 1e6)):
+    """Transfer, INL and DNL against code at each corner, band over the samples; returns what it drew.
+
+    quantity is the transfer's name, unit and scale from the bench's unit, csdac9's I(OUTP) by default.
+    """
     plt = pyplot()
+    name_of, unit, scale = quantity
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.6), layout="constrained")
     drawn = {}
     for corner, samples in curves.items():
-        transfer = [[current * 1e6 for current in sample] for sample in samples]
+        transfer = [[point * scale for point in sample] for sample in samples]
         inl, dnl = zip(*(linearity(sample) for sample in samples))
         codes, steps = list(range(len(transfer[0]))), list(range(1, len(transfer[0])))
         drawn[corner] = {}
-        for axis, name, x, data in ((axes[0], "transfer_ua", codes, transfer), (axes[1], "inl_lsb", codes, inl),
-                                    (axes[2], "dnl_lsb", steps, dnl)):
+        for axis, name, x, data in ((axes[0], f"transfer_{unit.lower()}", codes, transfer),
+                                    (axes[1], "inl_lsb", codes, inl), (axes[2], "dnl_lsb", steps, dnl)):
             low = [min(column) for column in zip(*data)]
             high = [max(column) for column in zip(*data)]
             middle = [statistics.median(column) for column in zip(*data)]
             axis.fill_between(x, low, high, color=COLOURS.get(corner), alpha=0.25, linewidth=0)
             axis.plot(x, middle, marker=".", color=COLOURS.get(corner), label=corner)
             drawn[corner][name] = {"x": x, "low": low, "high": high, "median": middle}
-    axes[0].set(xlabel="code", ylabel="I(OUTP) uA", title="transfer")
+    axes[0].set(xlabel="code", ylabel=f"{name_of} {unit}", title="transfer")
     axes[1].set(xlabel="code", ylabel="LSB", title="INL, endpoint fit")
     axes[2].set(xlabel="step to code", ylabel="LSB", title="DNL")
     count = len(next(iter(curves.values())))
-    axes[0].legend(title=f"median, band of {count} samples")
+    axes[0].legend(title=f"median, band of {count} samples" if count > 1 else "no mismatch")
     save(figure, path, source)
     return drawn
 
@@ -452,6 +481,55 @@ def plot_settling(runs, path, source):
     axes[1][0].legend(fontsize=7, loc="upper right")
     save(figure, path, source)
     return drawn
+
+
+def step_start(step):
+    """The time in s at which the strdac16 settle bench starts the edge of step."""
+    return (strdac16_settle.STEPS.index(step) + 1) * strdac16_settle.HOLD
+
+
+def step_times(runs):
+    """The settling time in s of every step of the strdac16 settle bench at each corner."""
+    return {corner: measured(strdac16_settle.settle_times, rows) for corner, rows in runs.items()}
+
+
+def plot_steps(runs, times, path, source, limit_ns):
+    """OUT of strdac16 around each judged step at each corner, and its distance from the new code's level, with
+    the settling times of step_times; returns what it drew."""
+    plt = pyplot()
+    judged = strdac16_settle.JUDGED
+    figure, axes = plt.subplots(2, len(judged), figsize=(10, 5.4), layout="constrained", sharex=True)
+    drawn = {}
+    for corner, rows in runs.items():
+        drawn[corner] = {}
+        for column, step in enumerate(judged):
+            start = step_start(step)
+            window = [row for row in rows if start + STEP_WINDOW[0] <= row[0] <= start + STEP_WINDOW[1]]
+            x = [(row[0] - start) * 1e9 for row in window]
+            volts = [row[1] for row in window]
+            error = [(volt - strdac16_settle.level(step[1])) / STRDAC16_LSB_VOLTS for volt in volts]
+            took = 1e9 * times[corner][step]
+            axes[0][column].plot(x, volts, color=COLOURS.get(corner), linewidth=1, label=f"{corner}, {took:.1f} ns")
+            axes[1][column].plot(x, error, color=COLOURS.get(corner), linewidth=1)
+            drawn[corner][step] = {"time_ns": x, "volts": volts, "error_lsb": error, "settle_ns": took}
+    for column, (origin, destination) in enumerate(judged):
+        axes[0][column].set(title=f"code {origin} to {destination}")
+        axes[0][column].legend(fontsize=7, title="settling time")
+        axes[1][column].axhspan(-0.5, 0.5, color="0.85", zorder=0)
+        axes[1][column].axvline(limit_ns, color="black", linestyle=":", linewidth=0.8)
+        axes[1][column].set(xlabel="time from the edge of B ns", ylim=(-3, 3))
+    axes[0][0].set_ylabel("V(OUT) V")
+    axes[1][0].set_ylabel("from the new level, LSB")
+    save(figure, path, source)
+    return drawn
+
+
+def slowest(times, steps):
+    """Corner, step and time of the slowest of steps over the corners of times, the first of equals."""
+    found = [(corner, step, steps_at[step]) for corner, steps_at in times.items() for step in steps]
+    if not found:
+        raise DatasheetError("no settling times to take the slowest of")
+    return max(found, key=lambda entry: entry[2])
 
 
 def plot_startup(runs, path, source):
@@ -733,17 +811,26 @@ def startup_text(runs):
             f"{runs[peak]['peak_after_edge_ua']:.0f} uA at {peak} before it settles.")
 
 
-def sim_command(bench, sims):
-    return f"signoff sim signoff/csdac9.toml {bench} {SIM_ARGUMENTS[bench]} --out {Path(sims) / bench}"
+def sim_folder(sims, bench, prefix=""):
+    return Path(sims) / f"{prefix}{bench}"
 
 
-def write_text(context):
+def sim_command(bench, sims, config=CONFIG, prefix=""):
+    return f"signoff sim {config} {bench} {SIM_ARGUMENTS[bench]} --out {sim_folder(sims, bench, prefix)}"
+
+
+def tree_text(changed):
+    if not changed:
+        return "The tree was clean."
+    return (f"The tree differed from that commit in {len(changed)} files "
+            f"({', '.join(changed[:6])}{' and more' if len(changed) > 6 else ''}).")
+
+
+def csdac9_text(context):
     c = context
     command = lambda bench: sim_command(bench, c["sims"])
     image = lambda name: os.path.relpath(c["images"] / name, c["output"].parent)
-    dirty = (f"The tree differed from that commit in {len(c['changed'])} files "
-             f"({', '.join(c['changed'][:6])}{' and more' if len(c['changed']) > 6 else ''})."
-             if c["changed"] else "The tree was clean.")
+    dirty = tree_text(c["changed"])
     supply = {corner["name"]: corner["vdd"] for corner in c["config"].get("corner", [])}
     inl, dnl = c["values"]["inl"], c["values"]["dnl"]
     static = c["static"]
@@ -843,9 +930,129 @@ def crossing_section(crossings, rows, path, picture, link, source):
     return text, drawn
 
 
+def strdac16_area_table(areas):
+    rows = [("strdac16_string", "the sixteen units in their resistor array and p-tap ring"),
+            ("strdac16_tree", "the thirty switches and four bit inverters"),
+            ("strdac16", "the whole block")]
+    lines = ["| Cell | Holds | Area um^2 |", "|---|---|---|"]
+    lines += [f"| {cell} | {about} | {areas[cell]:.0f} |" for cell, about in rows]
+    return "\n".join(lines)
+
+
+def listed(parts):
+    return ", ".join(parts[:-1]) + f" and {parts[-1]}" if len(parts) > 1 else "".join(parts)
+
+
+def strdac16_text(context):
+    c = context
+    image = lambda name: os.path.relpath(c["images"] / name, c["output"].parent)
+    supply = {corner["name"]: corner["vdd"] for corner in c["config"].get("corner", [])}
+    low, high, codes = strdac16_dc.VREFL, strdac16_dc.VREFH, strdac16_dc.CODES
+    lsb_mv = STRDAC16_LSB_VOLTS * 1e3
+    transfer = c["transfer"]
+    inl = {corner: largest(transfer[corner]["inl_lsb"]) for corner in transfer}
+    dnl = {corner: largest(transfer[corner]["dnl_lsb"]) for corner in transfer}
+    corner, (origin, destination), took = slowest(c["times"], strdac16_settle.JUDGED)
+    others = [step for step in strdac16_settle.STEPS if step not in strdac16_settle.JUDGED]
+    unjudged = ""
+    for step in others:
+        other_corner, (other_origin, other_destination), other_took = slowest(c["times"], [step])
+        unjudged += (f" The step from {other_origin} to {other_destination} only sets up the carry, and no row "
+                     f"judges it. It takes up to {other_took * 1e9:.1f} ns, at {other_corner}.")
+    held = [strdac16_settle.STEPS[0][0]] + [step[1] for step in strdac16_settle.STEPS]
+    judged = [f"{step[0]} to {step[1]}" for step in strdac16_settle.JUDGED]
+    settling = c["rows_by_name"]["settling"]
+    text = f"""# strdac16 datasheet
+
+This part is generated by `make datasheet` with the csdac9 part. It was written by `{c['command']}` at commit {c['commit']}. {tree_text(c['changed'])}
+
+The specification values, the transfer and the areas come from the sign-off run in {c['signoff']} (its spec/values.csv and spec/table.md, its nominal dc runs in spec/dc, and its report.json, signoff {c['report']['version']}, verdict {c['report']['verdict']}). The settling curves come from the `signoff sim` runs in {sim_folder(c['sims'], 'settle', 'strdac16_')}, on the netlists that signoff extracts from {c['gds']}, and the picture from {c['gds']}/strdac16.gds.
+
+## The block
+
+strdac16 is a {codes}-level resistor-string DAC in the SKY130 thick-oxide devices. Sixteen equal units of res_xhigh_po in series between VREFL and VREFH make the string, and a binary switch tree puts one of its sixteen lower taps on OUT. The segments of every unit are placed point-symmetric about the centre of one resistor array, so that a linear gradient leaves the units equal (strdac16 design note, section "Layout").
+
+The code is 8 B3 + 4 B2 + 2 B1 + B0, and OUT sits at VREFL + code x (VREFH - VREFL) / {codes}. The tree has four levels of transmission gates. B0 switches the sixteen at the taps, B1 the next eight, B2 four and B3 the last two, so every path to OUT crosses four switches. One inverter per bit makes the complement for the gates. OUT has no buffer and drives its load of 0.2 pF through the string and the tree.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | {supply.get('tt', 3.3):g} V, from {min(supply.values()):g} V to {max(supply.values()):g} V, for the switch gates and the bit inverters |
+| VSS | ground | 0 V, the substrate |
+| VREFH | reference | {high:g} V, the top of the string |
+| VREFL | reference | {low:g} V, the bottom of the string and the level of code 0 |
+| B0 to B3 | logic inputs | 0 V or VDD, the code with B0 as its LSB |
+| OUT | voltage output | VREFL + code x (VREFH - VREFL) / {codes}, from {strdac16_settle.level(0):g} V to {strdac16_settle.level(codes - 1):g} V, into 0.2 pF |
+
+## Supply and references
+
+The supply is 3.3 V +/- 10 %. VREFH at {high:g} V and VREFL at {low:g} V set the ends of the string, which makes an LSB of {lsb_mv:g} mV. The string draws its current from VREFH, and the tree draws none at dc. signoff judges every row at these corners on the extracted strdac16 with wire resistance. A row with samples must hold for every mismatch sample.
+
+ngspice leaves out the temperature coefficient of the res_xhigh_po body, so the string current in the specification has no temperature term. The strdac16 design note gives the current with the kit's coefficients (section "String current and temperature").
+
+{corner_table(c['config'])}
+
+## Specification
+
+Each row gives its worst value over the corners and samples that signoff ran, where that value was found, and its margin, taken as in the csdac9 specification.
+
+{spec_table(c['results'])}
+
+## Transfer, INL and DNL
+
+![Transfer, INL and DNL]({image('strdac16_transfer.png')})
+
+The curves are the nominal dc runs of the sign-off run at each corner, without mismatch. The INL is taken against the line through codes 0 and {codes - 1}, and the DNL is each step over the mean step, less 1. The largest INL in these runs is {', '.join(f'{figure_text(inl[corner])} LSB at {corner}' for corner in transfer)}, and the largest DNL is {', '.join(f'{figure_text(dnl[corner])} LSB at {corner}' for corner in transfer)}. The rows inl and dnl judge the mismatch samples, whose worst the specification gives.
+
+## Settling
+
+![Settling of the judged steps]({image('strdac16_settle.png')})
+
+The bits step through the codes {listed([str(code) for code in held])}, each held for {strdac16_settle.HOLD * 1e9:g} ns after an edge of 1 ns, and OUT drives 0.2 pF (`{sim_command('settle', c['sims'], STRDAC16_CONFIG, 'strdac16_')}`). The settling row judges the steps {listed(judged)}, each from the start of its edge until OUT stays within 0.5 LSB, {0.5 * lsb_mv:g} mV, of the new code's ideal level. The steps 7 to 8 and 8 to 7 are the mid-scale carry, in which every bit changes and the tree's inner nodes share the charge of the last code with OUT.
+
+The grey band is 0.5 LSB and the dotted line the limit of {figure_text(settling.maximum)} ns. The legend gives each step's settling time. The slowest judged step in these runs is {origin} to {destination} at {corner}, {took * 1e9:.1f} ns.{unjudged}
+
+## Layout
+
+![strdac16]({image('strdac16_layout.png')})
+
+The string stands over the switch tree. VREFH, VDD and VSS have their pads on the left, VREFL and the bits on the right, and OUT below the middle of the tree (strdac16 design note, section "Layout").
+
+## Area
+
+{strdac16_area_table(c['report']['areas'])}
+
+The cell areas come from the sign-off report.
+"""
+    return text
+
+
+# PARTS
+
+def split_parts(text, path):
+    """The parts of a written datasheet by block, each from its title on."""
+    chunks = re.split(r"(?m)^(?=# \S+ datasheet$)", text)
+    if chunks[0].strip():
+        raise DatasheetError(f"{path} does not start with the title of a part, so its parts can't be told apart")
+    found = {}
+    for chunk in chunks[1:]:
+        name = chunk.split()[1]
+        if name not in PARTS or name in found:
+            raise DatasheetError(f"{path} holds a part {name} that the datasheet does not write once")
+        found[name] = chunk.rstrip("\n") + "\n"
+    return found
+
+
+def kept_parts(output, written):
+    """The parts of output that this run does not write, as they stand."""
+    output = Path(output)
+    if set(written) == set(PARTS) or not output.exists():
+        return {}
+    return {name: text for name, text in split_parts(output.read_text(), output).items() if name not in written}
+
+
 # MAIN
 
-def generate(arguments):
+def csdac9_part(arguments, scratch, stamped):
     config = load_config(arguments.config)
     rows = spec_rows(config)
     values = read_values(Path(arguments.signoff) / "spec/values.csv", rows)
@@ -853,51 +1060,93 @@ def generate(arguments):
     found = results(rows, values, table)
     report = read_report(Path(arguments.signoff) / "report.json")
     crossings = read_crossings(arguments.crossings, rows)
-    commit, changed = stamp(arguments.output, arguments.images)
     sims = Path(arguments.sims)
     by_name = {row.name: row for row in rows}
     curves = static_curves(sims / "dc/spec/dc", by_name["inl"].samples)
-    transients = {}
-    for bench, file_name, columns in (("settle", settle_post.FILE_NAME, ["time", "v(outp)", "v(outn)", "v(d)"]),
-                                      ("startup", startup_post.FILE_NAME, ["time", "i(voutp)", "i(viref)"])):
-        transients[bench] = {run.name: measured(read_run, run / file_name, columns)
-                             for corner in CORNERS for run in bench_runs(sims / bench / "spec" / bench, corner, 0)}
+    transients = {
+        "settle": transient_runs(sims / "settle/spec/settle", settle_post.FILE_NAME,
+                                 ["time", "v(outp)", "v(outn)", "v(d)"]),
+        "startup": transient_runs(sims / "startup/spec/startup", startup_post.FILE_NAME,
+                                  ["time", "i(voutp)", "i(viref)"]),
+    }
     compliance_run = bench_runs(sims / "compliance/spec/compliance", f"{WORST_CORNER}_step_{CURVE_STEP}", 0)[0]
     compliance = compliance_run / compliance_post.FILE_NAME
     figures = area_figures(arguments.sizing)
     gate, areas = area_table(report["areas"], figures)
     output, images = Path(arguments.output), Path(arguments.images)
-    where = f"{commit}{' with changes' if changed else ''}"
+    where = stamped["where"]
+    static = plot_static(curves, scratch / "static.png", f"{sim_command('dc', sims)}, commit {where}")
+    plot_compliance(compliance, scratch / "compliance.png", f"{sim_command('compliance', sims)}, commit {where}")
+    plot_settling(transients["settle"], scratch / "settle.png", f"{sim_command('settle', sims)}, commit {where}")
+    startup = plot_startup(transients["startup"], scratch / "startup.png",
+                           f"{sim_command('startup', sims)}, commit {where}")
+    crossing_text, _ = crossing_section(crossings, rows, arguments.crossings, scratch / "crossings.png",
+                                        os.path.relpath(images / "crossings.png", output.parent),
+                                        f"{arguments.crossings}, commit {where}")
+    gds = Path(arguments.gds)
+    picture_top(gds / "csdac9.gds", scratch / "layout.png", f"{gds}/csdac9.gds, commit {where}")
+    picture_array(gds / "csdac9_array.gds", scratch / "array.png", f"{gds}/csdac9_array.gds, commit {where}")
+    context = {"config": config, "results": found, "values": values, "rows_by_name": by_name, "report": report,
+               "commit": stamped["commit"], "changed": stamped["changed"], "signoff": arguments.signoff,
+               "sims": arguments.sims, "gds": arguments.gds, "sizing": arguments.sizing, "static": static,
+               "curves": curves, "crossing_text": crossing_text, "startup": startup, "area_table": areas,
+               "gate": gate, "images": images, "output": output, "command": stamped["command"]}
+    return csdac9_text(context)
+
+
+def strdac16_part(arguments, scratch, stamped):
+    config = load_config(arguments.strdac16_config)
+    rows = spec_rows(config)
+    signoff = Path(arguments.strdac16_signoff)
+    values = read_values(signoff / "spec/values.csv", rows)
+    found = results(rows, values, read_status(signoff / "spec/table.md"))
+    report = read_report(signoff / "report.json", STRDAC16_CELLS)
+    by_name = {row.name: row for row in rows}
+    if "settling" not in by_name or by_name["settling"].maximum is None:
+        raise DatasheetError(f"{arguments.strdac16_config} has no settling row with a maximum")
+    curves = static_curves(signoff / "spec/dc", 0, CORNERS, strdac16_dc.read_outputs, strdac16_dc.OUT_FILE)
+    sims = Path(arguments.sims)
+    runs = transient_runs(sim_folder(sims, "settle", "strdac16_") / "spec/settle", strdac16_settle.FILE_NAME,
+                          strdac16_settle.COLUMNS)
+    where = stamped["where"]
+    transfer = plot_static(curves, scratch / "strdac16_transfer.png",
+                           f"nominal dc runs of {signoff}, commit {where}", ("V(OUT)", "V", 1))
+    times = step_times(runs)
+    plot_steps(runs, times, scratch / "strdac16_settle.png",
+               f"{sim_command('settle', sims, STRDAC16_CONFIG, 'strdac16_')}, commit {where}",
+               by_name["settling"].maximum)
+    gds = Path(arguments.gds)
+    picture_top(gds / "strdac16.gds", scratch / "strdac16_layout.png", f"{gds}/strdac16.gds, commit {where}")
+    context = {"config": config, "results": found, "rows_by_name": by_name, "report": report,
+               "commit": stamped["commit"], "changed": stamped["changed"], "signoff": signoff, "sims": sims,
+               "gds": gds, "transfer": transfer, "times": times, "images": Path(arguments.images),
+               "output": Path(arguments.output), "command": stamped["command"]}
+    return strdac16_text(context)
+
+
+def generate(arguments):
+    output, images = Path(arguments.output), Path(arguments.images)
+    chosen = arguments.only or list(PARTS)
+    kept = kept_parts(output, chosen)
+    commit, changed = stamp(output, images)
+    stamped = {"commit": commit, "changed": changed, "where": f"{commit}{' with changes' if changed else ''}",
+               "command": " ".join(["python3 doc/datasheet.py", *arguments.given]).strip()}
+    makers = {"csdac9": csdac9_part, "strdac16": strdac16_part}
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
-        static = plot_static(curves, scratch / "static.png", f"{sim_command('dc', sims)}, commit {where}")
-        plot_compliance(compliance, scratch / "compliance.png", f"{sim_command('compliance', sims)}, commit {where}")
-        plot_settling(transients["settle"], scratch / "settle.png", f"{sim_command('settle', sims)}, commit {where}")
-        startup = plot_startup(transients["startup"], scratch / "startup.png",
-                               f"{sim_command('startup', sims)}, commit {where}")
-        crossing_text, _ = crossing_section(crossings, rows, arguments.crossings, scratch / "crossings.png",
-                                            os.path.relpath(images / "crossings.png", output.parent),
-                                            f"{arguments.crossings}, commit {where}")
-        gds = Path(arguments.gds)
-        picture_top(gds / "csdac9.gds", scratch / "layout.png", f"{gds}/csdac9.gds, commit {where}")
-        picture_array(gds / "csdac9_array.gds", scratch / "array.png", f"{gds}/csdac9_array.gds, commit {where}")
+        written = {name: makers[name](arguments, scratch, stamped) for name in PARTS if name in chosen}
         large = [f"{path.name} ({path.stat().st_size} bytes)" for path in scratch.glob("*.png")
                  if path.stat().st_size > LARGEST_IMAGE]
         if large:
             raise DatasheetError(f"pictures over {LARGEST_IMAGE} bytes: {', '.join(large)}")
-        context = {"config": config, "results": found, "values": values, "rows_by_name": by_name, "report": report,
-                   "commit": commit, "changed": changed, "signoff": arguments.signoff, "sims": arguments.sims,
-                   "gds": arguments.gds, "sizing": arguments.sizing, "static": static, "curves": curves,
-                   "crossing_text": crossing_text, "startup": startup, "area_table": areas, "gate": gate, "images": images,
-                   "output": output, "command": " ".join(["python3 doc/datasheet.py", *arguments.given]).strip()}
-        text = write_text(context)
         images.mkdir(parents=True, exist_ok=True)
         stale = images / "crossings.png"
-        if crossings is None and stale.exists():
+        if "csdac9" in written and not (scratch / "crossings.png").exists() and stale.exists():
             stale.unlink()
         for picture in sorted(scratch.glob("*.png")):
             shutil.copyfile(picture, images / picture.name)
-    output.write_text(text)
+    parts = kept | written
+    output.write_text("\n".join(parts[name] for name in PARTS if name in parts))
     return output, sorted(images.glob("*.png"))
 
 
@@ -906,6 +1155,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/datasheet.py")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--signoff", default=str(SIGNOFF), help="folder of the last signoff run")
+    parser.add_argument("--strdac16-config", default=str(STRDAC16_CONFIG))
+    parser.add_argument("--strdac16-signoff", default=str(STRDAC16_SIGNOFF),
+                        help="folder of strdac16's last signoff run")
+    parser.add_argument("--only", action="append", choices=PARTS,
+                        help="write this block's part alone and keep the others as they stand in the output")
     parser.add_argument("--sims", default=str(SIMS), help="folder of the datasheet's signoff sim runs")
     parser.add_argument("--crossings", default=str(CROSSINGS))
     parser.add_argument("--gds", default=str(GDS))

@@ -90,7 +90,7 @@ The plan asks for a check of the array as drawn. ``make check-layout`` (cusplace
 Review of the next-release plan
 -------------------------------
 
-The plan's section on strdac16, csdac6s, the gradient study and the CI budget had a review of its own, findings N1 to N4. The plan and the locked specifications of both blocks were fixed for them before either block was begun. N2 is covered by this release. N3 and N4 are covered with the strdac16 string, whose rows stand on signoff/pending until the switch tree joins it. N1 is covered with csdac6s, which stands on signoff/pending as csdac6s:* until it is built.
+The plan's section on strdac16, csdac6s, the gradient study and the CI budget had a review of its own, findings N1 to N4. The plan and the locked specifications of both blocks were fixed for them before either block was begun. N2 is covered by this release. N3 and N4 are covered with strdac16, whose rows signoff run judges on the whole block. N1 is covered with csdac6s, which stands on signoff/pending as csdac6s:* until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -115,9 +115,9 @@ The plan's section on strdac16, csdac6s, the gradient study and the CI budget ha
      - ngspice drops the temperature coefficient of the kit's voltage-dependent res_xhigh_po body, so signoff's string current has no temperature term.
      - medium-high
      - The row string_current is 14 uA to 30 uA. The sizing computes the string current with the kit's coefficients at every corner and crossing.
-     - test_temperature_term_against_hand_number and test_temperature_term_against_ngspice in tests/test_strdac16_sizing.py hold the temperature term, and blocks/strdac16/temperature.py compared the sizing once with the kit's separate ngspice library (doc/strdac16.md, Check against the kit's separate library). The crossings run comes with the switch tree.
+     - test_temperature_term_against_hand_number and test_temperature_term_against_ngspice in tests/test_strdac16_sizing.py hold the temperature term, and blocks/strdac16/temperature.py compared the sizing once with the kit's separate ngspice library (doc/strdac16.md, Check against the kit's separate library). `make crossings-strdac16` runs the block at six crossings and prints the sizing's current with the kit's coefficients beside signoff's (doc/strdac16.md, Crossings).
    * - N4
      - The mismatch of res_xhigh_po in the combined library is larger than the plan took (0.0464 for the body and 0.063 / sqrt(W) for each head), so a 50 um^2 unit is 0.66 %.
      - low
      - Each unit is sized for 0.35 % or less, for example two parallel branches of two series segments.
-     - test_unit_sigma_against_sizing in tests/test_strdac16_bench.py holds the sized 0.319 % to 40 samples of the extracted string within 20 %, and test_unit_sigma_against_monte_carlo in tests/test_strdac16_sizing.py to 40 units drawn from the kit. Rows inl and dnl over 40 samples at each corner: test_rows_met_at_every_corner until signoff run can judge them (signoff/pending).
+     - test_unit_sigma_against_sizing in tests/test_strdac16_bench.py holds the sized 0.319 % to the steps at OUT of 40 samples of the extracted strdac16 within 20 %, and test_unit_sigma_against_monte_carlo in tests/test_strdac16_sizing.py to 40 units drawn from the kit. Rows inl and dnl over 40 samples at each corner, judged by signoff run on the extracted strdac16.

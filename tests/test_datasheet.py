@@ -319,3 +319,155 @@ def test_static_curves_need_every_sample(tmp_path):
     shutil.rmtree(tmp_path / "dc/ss_hot_sample_7")
     with pytest.raises(datasheet.DatasheetError, match="ss_hot_sample_7"):
         datasheet.static_curves(tmp_path / "dc", 40)
+
+
+# STRDAC16
+
+STRDAC16 = FIXTURE / "strdac16"
+STRDAC16_CONFIG = ROOT / "signoff/strdac16.toml"
+
+
+@pytest.fixture
+def strdac16(tmp_path):
+    """strdac16's sign-off results and settle runs that its part was last written from, for a test to damage."""
+    signoff, sims = tmp_path / "strdac16_signoff", tmp_path / "sims"
+    shutil.copytree(STRDAC16, signoff, ignore=shutil.ignore_patterns("settle"))
+    shutil.copytree(STRDAC16 / "settle", sims / "strdac16_settle/spec/settle")
+    output = tmp_path / "out/datasheet.md"
+    output.parent.mkdir()
+    shutil.copyfile(CASES / "two_parts.md", output)
+    return {"signoff": signoff, "sims": sims, "output": output, "images": tmp_path / "out/img"}
+
+
+def run_strdac16(folders):
+    return datasheet.main(["--only", "strdac16", "--strdac16-config", str(STRDAC16_CONFIG),
+                           "--strdac16-signoff", str(folders["signoff"]), "--sims", str(folders["sims"]),
+                           "--gds", str(ROOT / "build/gds"), "--output", str(folders["output"]),
+                           "--images", str(folders["images"])])
+
+
+def strdac16_rows():
+    return datasheet.spec_rows(datasheet.load_config(STRDAC16_CONFIG))
+
+
+def settle_runs():
+    return datasheet.transient_runs(STRDAC16 / "settle", datasheet.strdac16_settle.FILE_NAME,
+                                    datasheet.strdac16_settle.COLUMNS)
+
+
+def test_strdac16_part_replaces_its_own_and_keeps_the_csdac9_part(strdac16):
+    assert run_strdac16(strdac16) == 0
+    parts = datasheet.split_parts(strdac16["output"].read_text(), "datasheet.md")
+    assert parts["csdac9"] == datasheet.split_parts((CASES / "two_parts.md").read_text(), "two_parts.md")["csdac9"]
+    text = parts["strdac16"]
+    assert "as an earlier run left it" not in text
+    assert "| string_current | at least 14 and at most 30 | uA | 17.03 | ss_hot | no mismatch | 37.9 | met |" in text
+    assert "| settling | at most 25 | ns | 15.41 | ss_hot | no mismatch | 38.3 | met |" in text
+    assert "| strdac16_tree | the thirty switches and four bit inverters | 3942 |" in text
+    for name in ("strdac16_transfer.png", "strdac16_settle.png", "strdac16_layout.png"):
+        assert f"img/{name}" in text
+        assert 0 < (strdac16["images"] / name).stat().st_size < datasheet.LARGEST_IMAGE
+
+
+def damage_report(folders):
+    path = folders["signoff"] / "report.json"
+    path.write_text(path.read_text().replace('"strdac16_tree.area_um2"', '"strdac16_tree.width_um"'))
+
+
+def shorten_dc(folders):
+    drop_lines(folders["signoff"] / "spec/dc/tt/dc_out.txt", " 1.5000000000e+01")
+
+
+def garble_dc(folders):
+    path = folders["signoff"] / "spec/dc/ff_cold/dc_out.txt"
+    path.write_text(path.read_text().replace("e-01", "e-0l", 1))
+
+
+def cut_settle(folders):
+    path = folders["sims"] / "strdac16_settle/spec/settle/ss_hot/settle_out.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(lines[0] + "".join(line for line in lines[1:] if float(line.split()[0]) < 550e-9))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folders: (folders["signoff"] / "spec/values.csv").unlink(), "values.csv is missing"),
+    (lambda folders: (folders["signoff"] / "spec/table.md").write_text(""), "table.md holds no rows"),
+    (damage_report, "holds no area of strdac16_tree"),
+    (lambda folders: shutil.rmtree(folders["signoff"] / "spec/dc/ss_hot"), "holds no run ss_hot"),
+    (shorten_dc, "holds 15 codes, not 16"),
+    (garble_dc, "is not 2 numbers"),
+    (lambda folders: shutil.rmtree(folders["sims"] / "strdac16_settle/spec/settle/ff_cold"), "holds no run ff_cold"),
+    (cut_settle, "before the last hold ends at 600 ns"),
+])
+def test_strdac16_missing_or_garbled_input_fails_and_keeps_the_output(strdac16, capsys, damage, message):
+    damage(strdac16)
+    assert run_strdac16(strdac16) == 1
+    assert message in capsys.readouterr().err
+    assert strdac16["output"].read_text() == (CASES / "two_parts.md").read_text()
+    assert not strdac16["images"].exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A line before the first part.\n\n# csdac9 datasheet\n", "does not start with the title of a part"),
+    ("# csdac6s datasheet\n", "part csdac6s that the datasheet does not write once"),
+    ("# csdac9 datasheet\n\n# csdac9 datasheet\n", "part csdac9 that the datasheet does not write once"),
+])
+def test_datasheet_whose_parts_cannot_be_told_apart_fails(tmp_path, text, message):
+    path = tmp_path / "datasheet.md"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.kept_parts(path, ["strdac16"])
+
+
+def test_strdac16_transfer_draws_the_post_script_figures(tmp_path):
+    curves = datasheet.static_curves(STRDAC16 / "spec/dc", 0, datasheet.CORNERS,
+                                     datasheet.strdac16_dc.read_outputs, datasheet.strdac16_dc.OUT_FILE)
+    drawn = datasheet.plot_static(curves, tmp_path / "transfer.png", "test", ("V(OUT)", "V", 1))
+    for corner in datasheet.CORNERS:
+        figures = datasheet.strdac16_dc.measure(STRDAC16 / "spec/dc" / corner)
+        assert datasheet.largest(drawn[corner]["inl_lsb"]) == pytest.approx(figures["inl_lsb"], rel=1e-9)
+        assert datasheet.largest(drawn[corner]["dnl_lsb"]) == pytest.approx(figures["dnl_lsb"], rel=1e-9)
+        assert drawn[corner]["transfer_v"]["high"][0] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_strdac16_settling_plot_gives_the_sign_off_times(tmp_path):
+    runs = settle_runs()
+    times = datasheet.step_times(runs)
+    drawn = datasheet.plot_steps(runs, times, tmp_path / "settle.png", "test", 25.0)
+    values = datasheet.read_values(STRDAC16 / "spec/values.csv", strdac16_rows())["settling"]
+    for value in values:
+        judged = max(drawn[value.corner][step]["settle_ns"] for step in datasheet.strdac16_settle.JUDGED)
+        assert judged == pytest.approx(value.value, rel=1e-5)
+    corner, step, took = datasheet.slowest(times, datasheet.strdac16_settle.JUDGED)
+    assert (corner, step) == ("ss_hot", (0, 15)) and took * 1e9 == pytest.approx(15.4138, rel=1e-5)
+
+
+def test_transfer_that_falls_fails():
+    with pytest.raises(datasheet.DatasheetError, match="does not rise from code 0 to code 15"):
+        datasheet.linearity([1.5 - code / 16 for code in range(16)])
+
+
+@pytest.mark.parametrize("times", [
+    {"tt": {(0, 15): 10e-9, (7, 8): 3e-9}, "ss_hot": {(0, 15): 15e-9, (7, 8): 4e-9}},
+    {"ss_hot": {(0, 15): 15e-9, (7, 8): 4e-9}, "tt": {(0, 15): 10e-9, (7, 8): 3e-9}},
+])
+def test_slowest_corner_in_both_orders(times):
+    assert datasheet.slowest(times, [(0, 15), (7, 8)]) == ("ss_hot", (0, 15), 15e-9)
+
+
+@pytest.mark.parametrize("steps", [[(0, 15), (7, 8)], [(7, 8), (0, 15)]])
+def test_slowest_step_in_both_orders(steps):
+    times = {"tt": {(0, 15): 10e-9, (7, 8): 12e-9}}
+    assert datasheet.slowest(times, steps) == ("tt", (7, 8), 12e-9)
+
+
+def test_slowest_of_no_steps_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no settling times"):
+        datasheet.slowest({"tt": {(0, 15): 10e-9}}, [])
+
+
+@pytest.mark.parametrize("low, high", [([-0.003, 0.0], [0.0, 0.002]), ([0.0, -0.001], [0.002, 0.0])])
+def test_largest_goes_by_magnitude_in_both_orders(low, high):
+    expected = max(abs(point) for point in low + high)
+    assert datasheet.largest({"low": low, "high": high}) == expected
+    assert datasheet.largest({"low": high, "high": low}) == expected

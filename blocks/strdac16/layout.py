@@ -117,7 +117,8 @@ def main(argv=None):
                 note = f"{len(drawn.devices)} segments, worst unit centroid {worst:.3f} um from the centre"
             elif name == "strdac16_tree":
                 drawn = tree(sizing, layout)
-                note = f"{len(drawn.devices)} transistors in {drawn.frame['columns']} columns"
+                note = (f"{len(drawn.devices)} transistors in {drawn.frame['columns']} columns, "
+                        f"{drawn.frame['channel_nets']} nets on {drawn.frame['track_rows']} track rows")
             elif name == "strdac16":
                 drawn = top(sizing, layout)
                 note = f"{len(drawn.router.routed)} nets routed"
