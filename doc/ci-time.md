@@ -127,6 +127,7 @@ Neither block was built when we wrote these estimates, which come from the run c
 | strdac16 | 120 dc (inl, dnl), 3 dc (string_current), 3 settle | 120 dc (resistor_short), 3 settle or 120 dc (switch_open), a layout check | well under csdac9's, about 70 transistors and a small string | about 5 minutes | 8 minutes |
 | csdac6s | 120 dc, 3 compliance, 3 settle | 120 dc (weights_swapped), a layout check | 1.7 times csdac9's per iteration for 79 segments against 48, so about 5 s for an eleven-state dc run, 10 s for 20 compliance segments and 50 s for a settle run of four edges | about 6 minutes of spec and 11 of faults, about 17 in all | 15 minutes |
 
-- The strdac16 string alone measured 58 s in the run of a4a5939 above, with its dc bench as one operating point a run. The estimate below is for the whole block.
-- strdac16's dc bench reads its codes as a DC continuation, 15 code changes on a netlist of about a fifth of csdac9's, and its settle bench needs 1 ns steps over four steps of the code. If switch_open is judged by spec:dnl, its faults run 240 dc runs, which still fits.
+- The strdac16 string alone measured 58 s in the run of a4a5939 above, with its dc bench as one operating point a run.
+- The whole strdac16 measured 468 s in `signoff run signoff/strdac16.toml` alone on two cores (taskset -c 2,3) on commit 35277e0: drc 9 s, lvs 3 s, pex 11 s, spec 171 s for 126 runs, and faults 297 s, of which resistor_short's 120 dc runs on one core are the longest. The bench tests after it read that run's folder and took 2 s. It is over the estimate of about 5 minutes and inside its 8-minute line by 10 s.
+- A strdac16 dc run takes about 2.4 s, of which loading the kit's models takes most, with sixteen operating points and KLU. A settle run takes about 10 s on the extracted block. switch_open is judged by spec:settling, three settle runs, and both circuit faults build strdac16 alone.
 - csdac6s is over its line by about 2 minutes, almost all of it weights_swapped's 120 dc runs on one core. The fault can't run fewer, since its row has 40 samples at three corners. Either the eleven-state dc run falls to about 3.5 s, or csdac6s's sign-off runs beside csdac9's, whose faults leave one core idle for about 5 minutes.
