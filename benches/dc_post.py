@@ -1,6 +1,6 @@
 import sys
 
-from wrdata import BenchError, post, read_blocks
+from wrdata import BenchError, post, read_codes
 
 CODES = 9
 FILE_NAME = "dc_outp.txt"
@@ -8,16 +8,7 @@ FILE_NAME = "dc_outp.txt"
 
 def read_currents(path):
     """I(OUTP) in A for codes 0 to 8 from the deck's wrdata file."""
-    blocks = read_blocks(path, ["code", "outp"])
-    if len(blocks) != 1:
-        raise BenchError(f"{path} holds {len(blocks)} sweeps, not 1")
-    rows = blocks[0]
-    if len(rows) != CODES:
-        raise BenchError(f"{path} holds {len(rows)} codes, not {CODES}")
-    for expected, (code, _) in enumerate(rows):
-        if abs(code - expected) > 1e-6:
-            raise BenchError(f"{path} holds code {code:g} where code {expected} belongs")
-    return [current for _, current in rows]
+    return read_codes(path, ["code", "outp"], CODES)
 
 
 def figures(currents):

@@ -45,6 +45,17 @@ def read_run(path, header):
     return blocks[0]
 
 
+def read_codes(path, header, count):
+    """The second column of a one-run wrdata file whose first holds the codes 0 to count - 1 in order."""
+    rows = read_run(path, header)
+    if len(rows) != count:
+        raise BenchError(f"{path} holds {len(rows)} codes, not {count}")
+    for expected, (code, _) in enumerate(rows):
+        if abs(code - expected) > 1e-6:
+            raise BenchError(f"{path} holds code {code:g} where code {expected} belongs")
+    return [value for _, value in rows]
+
+
 def post(argv, file_name, measure):
     """A post script's main: measure(path) gives the figures, printed as name = value, or exit 1.
 

@@ -95,12 +95,13 @@ def switch_tree(layout, levels, switch, inverter, inputs=None, output="OUT", bit
     nfets in a p-tap ring on ground. The tracks of the bits and of the inputs named in right_inputs run out to
     the right side of the cell. The level above reaches the other tracks through the rows.
     """
-    inputs = list(inputs) if inputs is not None else [f"IN{index}" for index in range(2 ** levels)] \
-        if isinstance(levels, int) else []
-    bits = list(bits) if bits is not None else [f"B{bit}" for bit in range(levels)] if isinstance(levels, int) else []
+    count = levels if isinstance(levels, int) and 1 <= levels <= MOST_LEVELS else 0
+    inputs = list(inputs) if inputs is not None else [f"IN{index}" for index in range(2 ** count)]
+    bits = list(bits) if bits is not None else [f"B{bit}" for bit in range(count)]
     check_request(levels, switch, inverter, inputs, output, bits, supply, ground, right_inputs)
     with all_or_nothing(layout):
-        return draw(layout, levels, switch, inverter, inputs, output, bits, supply, ground, name, set(right_inputs), tech)
+        return draw(layout, levels, switch, inverter, inputs, output, bits, supply, ground, name, set(right_inputs),
+                    tech)
 
 
 def draw(layout, levels, switch, inverter, inputs, output, bits, supply, ground, name, right_inputs, tech):

@@ -1,3 +1,4 @@
+import json
 import importlib.util
 
 import pytest
@@ -53,3 +54,42 @@ def test_missing_or_garbled_runs_fail(tmp_path):
         crossings.worst(write_runs(tmp_path / "a", {"compliance/ss_cold": "unit_shift_pct = x\n"}), ["ss_cold"])
     with pytest.raises(crossings.CrossingError, match="does not print"):
         crossings.worst(write_runs(tmp_path / "b", {"compliance/ss_cold": "other = 1\n"}), ["ss_cold"])
+
+
+# STRDAC16
+
+def test_strdac16_crossings_and_rows():
+    assert crossings.crossings(crossings.configuration("strdac16")) == [
+        "ss_cold", "ff_hot_low", "ss_hot_passives_low", "ff_cold_passives_high", "sf_hot", "fs_hot"]
+    assert list(crossings.limits("strdac16")) == ["string_current", "inl", "dnl", "settling"]
+    with pytest.raises(crossings.CrossingError, match="no crossings of 'nokit'"):
+        crossings.configuration("nokit")
+
+
+def test_hand_current_against_the_sizing(tmp_path):
+    """The two passive crossings are the sizing's own cases, so its record gives their currents too."""
+    from blocks.strdac16 import sizing
+
+    kit = sizing.read_kit()
+    unit = sizing.sized_unit(kit, sizing.WIDTH, sizing.SERIES, sizing.PARALLEL, 51.02e3, grid=sizing.GRID)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps({"unit": unit}))
+    names = ["ss_hot_passives_low", "ff_cold_passives_high", "ss_cold"]
+    found = crossings.hand_currents(names, sizing_path=path)
+    expected = {name: 1e6 * sizing.string_current(kit, unit, sizing.UNITS, res, temp, True)
+                for name, (temp, res) in (("ss_hot_passives_low", (125, "low")),
+                                          ("ff_cold_passives_high", (-40, "high")), ("ss_cold", (-40, "nom")))}
+    assert found == pytest.approx(expected, rel=1e-12)
+    # With the body coefficient the cold string carries less than the warm one, by about a fifth.
+    assert 0.7 < found["ss_cold"] / (1e6 * sizing.string_current(kit, unit, sizing.UNITS, "nom", 27, True)) < 0.9
+
+
+def test_hand_current_needs_the_sizing(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="is missing"):
+        crossings.hand_currents(["ss_cold"], sizing_path=tmp_path / "none.json")
+    garbled = tmp_path / "sizing.json"
+    garbled.write_text('{"unit": {"w": 5.73}}')
+    with pytest.raises(crossings.CrossingError, match="hand calculation"):
+        crossings.hand_currents(["ss_cold"], sizing_path=garbled)
+    with pytest.raises(crossings.CrossingError, match="hand calculation"):
+        crossings.hand_currents(["nokit_corner"], sizing_path=garbled)

@@ -5,7 +5,7 @@ from pathlib import Path
 # The shared helpers sit one folder up, which a script run by path does not see.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from wrdata import BenchError, post, read_run  # noqa: E402
+from wrdata import BenchError, post, read_codes, read_run  # noqa: E402
 
 CODES = 16
 VREFL = 0.5
@@ -20,13 +20,7 @@ STRING_COLUMNS = ["point", "string", "vrefl", "vrefh"]
 
 def read_outputs(path):
     """OUT in V at codes 0 to 15."""
-    rows = read_run(path, OUT_COLUMNS)
-    if len(rows) != CODES:
-        raise BenchError(f"{path} holds {len(rows)} codes, not {CODES}")
-    for expected, (code, _) in enumerate(rows):
-        if abs(code - expected) > 1e-6:
-            raise BenchError(f"{path} holds code {code:g} where code {expected} belongs")
-    return [output for _, output in rows]
+    return read_codes(path, OUT_COLUMNS, CODES)
 
 
 def read_string(path):
