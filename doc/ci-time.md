@@ -12,7 +12,7 @@ Every bench runs on the extracted csdac9 with wire resistance, a netlist of 15 0
 A bench's time is therefore its number of Newton iterations, about three for each time point where nothing moves and up to ten where a code edge passes, plus 1.7 s. The benches before this change spent their points as follows. The figures come from one run of each, `ngspice -b run.sp` in a copy of its folder from a sign-off run of edca7ee, with `rusage all` added before `.endc`.
 
 | Bench | Runs in CI | Time points | Newton iterations | Where the points went |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | dc | 120, 40 more in dem, 120 more in unit_missized | 241 | 933 | Eight code edges of 20 ns, each a pair of breakpoints. After a breakpoint ngspice cuts the step to a tenth and doubles it back, so each edge took about 25 points, ten of them inside the edge, to reach the 100 ns cap again. |
 | compliance | 123 | 1358 | 4224 | Sixteen segments, each a 10 ns steering edge, a 20 us hold, a 10 ms ramp at the 500 us cap, a 10 us hold and a 20 us fall. The steering edge cuts the step to 1 ns, and 583 points went into climbing back out of it in the holds, against 444 on the ramps. |
 | settle | 3 | 8037 | 16534 | 8 us at a 1 ns cap, where about 100 points around each of the two edges decide the figure. |
@@ -60,7 +60,7 @@ tests/test_bench_comparison.py runs every changed bench at ss_hot without mismat
 From the pytest run of .ci/run on a clean clone of b4b61cb:
 
 | Bench | Figure | Run | Before | Now | Change |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | dc | full_scale_ua | ss_hot | 80.0430 | 80.0434 | +0.001 % |
 | dc | unit1_ua to unit8_ua, the largest change | ss_hot | 10.0047 (unit 8) | 10.0054 | +0.007 % |
 | dc | inl_lsb | ss_hot | 7.15e-05 | 4.40e-05 | -38 %, listed miss |
@@ -95,24 +95,26 @@ Without mismatch the INL, DNL and spread of the dc bench are the layout's system
 
 `.ci/run` on a clean clone of main, with an empty HOME and CI=true, pinned with `taskset -c 0,1`. The run after is of 8730813, whose benches and CI are those of b4b61cb, with nothing else on the machine. The run before is of edca7ee on two other cores of the same machine. For its first 35 minutes a run of the new benches went on beside it on the first two cores, so its times are somewhat high. The times of each sign-off group are signoff's own, and a fault's time runs from its patch to its last file.
 
-| Part | Line in the plan | Before, edca7ee | After, 8730813 | With the strdac16 string, a4a5939 |
-|---|---|---|---|---|
-| make | | not printed | 33 s | 39 s |
-| make test | 5 min with make | 139 s of pytest | 197 s, 185 s of pytest | 235 s, 222 s of pytest |
-| csdac9 drc, lvs and pex | | 20 s, 24 s, 54 s | 19 s, 23 s, 46 s | 20 s, 24 s, 47 s |
-| csdac9 spec | | 2061 s | 693 s | 730 s |
-| csdac9 faults | | 744 s | 416 s | 440 s |
-| unit_missized | | not printed | 415 s | not printed |
-| compliance_cliff | | not printed | 88 s | not printed |
-| centroid_broken, dummies_missing, ring_open | | not printed | 9 s, 8 s, 8 s, after compliance_cliff on the second core | not printed |
-| csdac9, make signoff | 20 min | not printed, its groups add up to 2903 s | 1110 s | 1172 s |
-| primitives | 4 min | 69 s of spec, after csdac9 | 870 s beside csdac9 at the lowest priority, so 0 s of the total | 901 s beside csdac9 at the lowest priority, so 0 s of the total |
-| strdac16 string, make signoff-strdac16 | 8 min | | | 58 s after the primitives, beside csdac9, so 0 s of the total |
-| total, ci wall time | 60 min | 3071 s | 1340 s | 1446 s |
+| Part | Line in the plan | Before, edca7ee | After, 8730813 | With the strdac16 string, a4a5939 | With the whole strdac16, 263cc82 |
+|---|---|---|---|---|---|
+| make | | not printed | 33 s | 39 s | 81 s |
+| make test | 5 min with make | 139 s of pytest | 197 s, 185 s of pytest | 235 s, 222 s of pytest | 331 s, 317 s of pytest |
+| csdac9 drc, lvs and pex | | 20 s, 24 s, 54 s | 19 s, 23 s, 46 s | 20 s, 24 s, 47 s | 24 s, 29 s, 60 s |
+| csdac9 spec | | 2061 s | 693 s | 730 s | 927 s |
+| csdac9 faults | | 744 s | 416 s | 440 s | 594 s |
+| unit_missized | | not printed | 415 s | not printed | not printed |
+| compliance_cliff | | not printed | 88 s | not printed | not printed |
+| centroid_broken, dummies_missing, ring_open | | not printed | 9 s, 8 s, 8 s, after compliance_cliff on the second core | not printed | not printed |
+| csdac9, make signoff | 20 min | not printed, its groups add up to 2903 s | 1110 s | 1172 s | 1522 s |
+| primitives | 4 min | 69 s of spec, after csdac9 | 870 s beside csdac9 at the lowest priority, so 0 s of the total | 901 s beside csdac9 at the lowest priority, so 0 s of the total | 1166 s beside csdac9 at the lowest priority, so 0 s of the total |
+| strdac16, make signoff-strdac16 | 8 min | | | 58 s after the primitives, beside csdac9, so 0 s of the total (the string alone) | 568 s after the primitives, of which 356 s beside csdac9, so 212 s of the total |
+| total, ci wall time | 60 min | 3071 s | 1340 s | 1446 s | 2146 s |
 
 The sign-off of the primitives ends within csdac9's, so it adds nothing to the total. Its own groups took drc 33 s, lvs 38 s, pex 38 s, spec 858 s and faults 9 s of wall time, most of it waiting for a core.
 
 The last run is of a4a5939, the commit that adds the strdac16 string, with nothing else on the machine but two signoff sim runs of a few seconds on two other cores. Its sign-off took drc 7 s, lvs 1 s, pex 4 s and faults 2 s (segment_swapped), and its spec group judges nothing yet (signoff/pending). make signoff-strdac16 then runs the strdac16 bench tests, three signoff sim runs of 40 samples, in 49 s. Both follow the primitives' sign-off on the second core, and all three end at 959 s, before csdac9's sign-off at 1172 s.
+
+The run of 263cc82, which adds the whole strdac16, shared the machine with a pytest run of about 5 minutes and a few short tests on other cores. Every part was slower than in the run of a4a5939, by 20 to 30 % in csdac9's groups. make now sizes strdac16's switches with eight ngspice runs, about 23 s, and make with make test took 412 s, over its 5-minute line. strdac16's sign-off took drc 18 s, lvs 16 s, pex 22 s, spec 267 s and faults 298 s, and its bench tests 1.5 s, since they read that run's folder. It began at 1578 s, while csdac9's faults ran, and ended at 2146 s, 212 s after csdac9. Alone on two cores the same sign-off took 468 s (The next release, below), so its 568 s here are over the 8-minute line by the time it spent beside csdac9 at the lowest priority.
 
 The median seconds of one run in the sign-off run after were dc 2.8 s, dem 3.3 s, compliance 5.6 s, settle 21.1 s and startup 5.3 s. The spec group ran 289 runs, 1282 s of simulation on two cores in 693 s.
 
@@ -123,7 +125,7 @@ The issue that asked for this measured 2751 s and 3614 s for the whole run befor
 Neither block was built when we wrote these estimates, which come from the run counts of their locked rows and planned faults, with the cost of a run taken from csdac9's benches above. A fault runs its row's runs one after another.
 
 | Block | Runs in the spec group | Runs in the faults | Cost of a run | Estimate on two cores | Line |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | strdac16 | 120 dc (inl, dnl), 3 dc (string_current), 3 settle | 120 dc (resistor_short), 3 settle or 120 dc (switch_open), a layout check | well under csdac9's, about 70 transistors and a small string | about 5 minutes | 8 minutes |
 | csdac6s | 120 dc, 3 compliance, 3 settle | 120 dc (weights_swapped), a layout check | 1.7 times csdac9's per iteration for 79 segments against 48, so about 5 s for an eleven-state dc run, 10 s for 20 compliance segments and 50 s for a settle run of four edges | about 6 minutes of spec and 11 of faults, about 17 in all | 15 minutes |
 
