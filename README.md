@@ -56,7 +56,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` on the test cells of the mirror and the differential pair, into build/signoff/primitives or the folder that SIGNOFF_FOLDERS names |
 | `make signoff-strdac16` | `signoff run signoff/strdac16.toml` on strdac16, into build/signoff/strdac16 or the folder that SIGNOFF_FOLDERS names, then the strdac16 bench tests, which compare that run's figures with the sizing |
 
-The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff` with `make signoff-primitives` and then `make signoff-strdac16` beside it at the lowest priority, and prints signoff/pending and the time of each part. It puts the sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
+The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff-strdac16` alone, then `make signoff` with `make signoff-primitives` beside it at the lowest priority, and prints signoff/pending and the time of each part. It puts the sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
 
 ## Sign-off
 

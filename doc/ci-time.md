@@ -114,7 +114,7 @@ The sign-off of the primitives ends within csdac9's, so it adds nothing to the t
 
 The last run is of a4a5939, the commit that adds the strdac16 string, with nothing else on the machine but two signoff sim runs of a few seconds on two other cores. Its sign-off took drc 7 s, lvs 1 s, pex 4 s and faults 2 s (segment_swapped), and its spec group judges nothing yet (signoff/pending). make signoff-strdac16 then runs the strdac16 bench tests, three signoff sim runs of 40 samples, in 49 s. Both follow the primitives' sign-off on the second core, and all three end at 959 s, before csdac9's sign-off at 1172 s.
 
-The run of 263cc82, which adds the whole strdac16, shared the machine with a pytest run of about 5 minutes and a few short tests on other cores. Every part was slower than in the run of a4a5939, by 20 to 30 % in csdac9's groups. make now sizes strdac16's switches with eight ngspice runs, about 23 s, and make with make test took 412 s, over its 5-minute line. strdac16's sign-off took drc 18 s, lvs 16 s, pex 22 s, spec 267 s and faults 298 s, and its bench tests 1.5 s, since they read that run's folder. It began at 1578 s, while csdac9's faults ran, and ended at 2146 s, 212 s after csdac9. Alone on two cores the same sign-off took 468 s (The next release, below), so its 568 s here are over the 8-minute line by the time it spent beside csdac9 at the lowest priority.
+The run of 263cc82, which adds the whole strdac16, shared the machine with a pytest run of about 5 minutes and a few short tests on other cores. Every part was slower than in the run of a4a5939, by 20 to 30 % in csdac9's groups. make now sizes strdac16's switches with eight ngspice runs, about 23 s, and make with make test took 412 s, over its 5-minute line. strdac16's sign-off took drc 18 s, lvs 16 s, pex 22 s, spec 267 s and faults 298 s, and its bench tests 1.5 s, since they read that run's folder. It began at 1578 s, while csdac9's faults ran, and ended at 2146 s, 212 s after csdac9. Alone on two cores the same sign-off took 468 s (The next release, below), so its 568 s here are over the 8-minute line by the time it spent beside csdac9 at the lowest priority. .ci/run therefore runs strdac16's sign-off alone, after make test and before csdac9's, which adds about 8 minutes to the total and keeps it under 60.
 
 The median seconds of one run in the sign-off run after were dc 2.8 s, dem 3.3 s, compliance 5.6 s, settle 21.1 s and startup 5.3 s. The spec group ran 289 runs, 1282 s of simulation on two cores in 693 s.
 
