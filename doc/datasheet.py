@@ -483,11 +483,6 @@ def plot_settling(runs, path, source):
     return drawn
 
 
-def step_start(step):
-    """The time in s at which the strdac16 settle bench starts the edge of step."""
-    return (strdac16_settle.STEPS.index(step) + 1) * strdac16_settle.HOLD
-
-
 def step_times(runs):
     """The settling time in s of every step of the strdac16 settle bench at each corner."""
     return {corner: measured(strdac16_settle.settle_times, rows) for corner, rows in runs.items()}
@@ -503,7 +498,7 @@ def plot_steps(runs, times, path, source, limit_ns):
     for corner, rows in runs.items():
         drawn[corner] = {}
         for column, step in enumerate(judged):
-            start = step_start(step)
+            start = strdac16_settle.step_start(step)
             window = [row for row in rows if start + STEP_WINDOW[0] <= row[0] <= start + STEP_WINDOW[1]]
             x = [(row[0] - start) * 1e9 for row in window]
             volts = [row[1] for row in window]

@@ -28,6 +28,11 @@ def level(code):
     return VREFL + code * (VREFH - VREFL) / CODES
 
 
+def step_start(step):
+    """The time in s at which the deck starts the edge of step."""
+    return (STEPS.index(step) + 1) * HOLD
+
+
 def name(step):
     return f"t_{step[0]}_to_{step[1]}_ns"
 
@@ -61,8 +66,8 @@ def settle_times(rows):
     times = [row[0] for row in rows]
     if any(after <= before for before, after in zip(times, times[1:])):
         raise BenchError("the times do not rise from row to row")
-    for index, (origin, destination) in enumerate(STEPS):
-        start = (index + 1) * HOLD
+    for origin, destination in STEPS:
+        start = step_start((origin, destination))
         if not times[0] - TIME_TOLERANCE <= start <= times[-1] + TIME_TOLERANCE:
             raise BenchError(f"the edge of step {origin} to {destination} at {start * 1e9:g} ns is not in the data "
                              f"({times[0] * 1e9:g} ns to {times[-1] * 1e9:g} ns)")
@@ -73,9 +78,10 @@ def settle_times(rows):
     if not high > 0:
         raise BenchError("the bits never leave 0 V")
     found = {}
-    for index, (origin, destination) in enumerate(STEPS):
+    for origin, destination in STEPS:
         step = f"step {origin} to {destination}"
-        start, end = (index + 1) * HOLD, (index + 2) * HOLD
+        start = step_start((origin, destination))
+        end = start + HOLD
         window = [row for row in rows if start - TIME_TOLERANCE <= row[0] <= end + TIME_TOLERANCE]
         if len(window) < FEWEST_POINTS:
             raise BenchError(f"the hold of {step} holds {len(window)} points, fewer than {FEWEST_POINTS}")

@@ -53,17 +53,22 @@ def spec_row(name, path):
     raise SizingError(f"{path} has no row {name}")
 
 
+def corner_entries(path, kind="corner"):
+    """The [[corner]] tables of a file as Corners in their order, kind naming them in errors."""
+    found = []
+    for entry in read_limits(path, "corner", f"{kind}s"):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "nom")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"a {kind} of {path} lacks or garbles {error}") from None
+    return found
+
+
 def read_corners(path=LIMITS):
     """The corners of the locked specification, so that they are given once."""
     path = Path(path)
-    entries = read_limits(path, "corner", "corners")
-    corners = {}
-    for entry in entries:
-        try:
-            corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                            float(entry["temp"]), entry.get("res", "nom"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"a corner of {path} lacks or garbles {error}") from None
+    corners = {corner.name: corner for corner in corner_entries(path)}
     missing = [name for name in SIZED_AT if name not in corners]
     if missing:
         raise SizingError(f"{path} has no corner {', '.join(missing)}, which the sizing needs")

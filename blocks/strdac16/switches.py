@@ -2,8 +2,8 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from blocks.csdac9.sizing import (OXIDE_CAPACITANCE, Corner, SizingError, device, drawn, kit_library, ngspice,
-                                  parameter, printed, read_limits)
+from blocks.csdac9.sizing import (OXIDE_CAPACITANCE, SizingError, corner_entries, device, drawn, kit_library,
+                                  ngspice, parameter, printed)
 from cusplace.tech import load
 
 # DESIGN TARGETS
@@ -52,12 +52,7 @@ JOBS = 2
 def read_crossings(path, corners):
     """The crossings of a crossings file, which may not reuse the name of a corner of the specification."""
     crossings = {}
-    for entry in read_limits(path, "corner", "crossings"):
-        try:
-            crossing = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                              entry.get("res", "nom"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"a crossing of {path} lacks or garbles {error}") from None
+    for crossing in corner_entries(path, "crossing"):
         if crossing.name in corners or crossing.name in crossings:
             raise SizingError(f"{path} names {crossing.name} twice among the corners and crossings")
         crossings[crossing.name] = crossing
