@@ -12,12 +12,14 @@ STRDAC16_CELLS := strdac16_string strdac16_tree strdac16
 STRDAC16_GDS := $(STRDAC16_CELLS:%=build/gds/%.gds)
 STRDAC16_SPICE := $(STRDAC16_CELLS:%=build/spice/%.spice)
 STRDAC16_VIEWS := $(STRDAC16_GDS) $(STRDAC16_SPICE)
+CSDAC6S_CELLS := csdac6s_array
+CSDAC6S_VIEWS := $(CSDAC6S_CELLS:%=build/gds/%.gds) $(CSDAC6S_CELLS:%=build/spice/%.spice)
 
-.PHONY: all install sizing schematic layout primitives strdac16 check-layout check-layout-csdac9 \
-	check-layout-string encoder test signoff \
-	signoff-primitives signoff-strdac16 crossings crossings-csdac9 crossings-strdac16 datasheet clean
+.PHONY: all install sizing schematic layout primitives strdac16 csdac6s check-layout check-layout-csdac9 \
+	check-layout-string check-layout-csdac6s gradients encoder test signoff \
+	signoff-primitives signoff-strdac16 signoff-csdac6s crossings crossings-csdac9 crossings-strdac16 datasheet clean
 
-all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS) $(STRDAC16_VIEWS)
+all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS) $(STRDAC16_VIEWS) $(CSDAC6S_VIEWS)
 
 # INSTALL
 install: build/.installed
@@ -62,12 +64,23 @@ build/gds/strdac16_string.gds: build/strdac16/sizing.json blocks/strdac16/layout
 build/gds/strdac16_tree.gds build/gds/strdac16.gds &: build/strdac16/sizing.json blocks/strdac16/layout.py $(LIBRARY)
 	$(PYTHON) -m blocks.strdac16.layout strdac16_tree strdac16
 
+# CSDAC6S
+csdac6s: $(CSDAC6S_VIEWS)
+build/csdac6s/sizing.json: build/sizing.json blocks/csdac6s/sizing.py
+	$(PYTHON) -m blocks.csdac6s.sizing
+build/spice/csdac6s_array.spice: build/csdac6s/sizing.json blocks/csdac6s/schematic.py cusplace/netlist.py
+	$(PYTHON) -m blocks.csdac6s.schematic
+build/gds/csdac6s_array.gds: build/csdac6s/sizing.json blocks/csdac6s/layout.py blocks/csdac9/layout.py $(LIBRARY)
+	$(PYTHON) -m blocks.csdac6s.layout csdac6s_array
+
 # LAYOUT CHECK
-check-layout: check-layout-csdac9 check-layout-string
+check-layout: check-layout-csdac9 check-layout-string check-layout-csdac6s
 check-layout-csdac9: build/gds/csdac9.gds
 	$(PYTHON) -m cusplace.check build/gds/csdac9.gds
 check-layout-string: build/gds/strdac16_string.gds
 	$(PYTHON) -m cusplace.check build/gds/strdac16_string.gds
+check-layout-csdac6s: build/gds/csdac6s_array.gds
+	$(PYTHON) -m cusplace.check build/gds/csdac6s_array.gds
 
 # ENCODER
 ENCODER_CASES := ramp held random deltasigma
@@ -99,6 +112,8 @@ signoff-primitives: all
 signoff-strdac16: all
 	signoff run signoff/strdac16.toml --out $(SIGNOFF_FOLDERS)/strdac16
 	STRDAC16_SIGNOFF_RUN=$(SIGNOFF_FOLDERS)/strdac16 $(PYTHON) -m pytest -q -rxX -m strdac16_bench tests/test_strdac16_bench.py
+signoff-csdac6s: all
+	signoff run signoff/csdac6s.toml --out $(SIGNOFF_FOLDERS)/csdac6s
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance

@@ -32,6 +32,13 @@ class Placement:
         owners.update({(row, column): name for name, row, column in self.segments})
         object.__setattr__(self, "owners", owners)
 
+    @property
+    def core_dummies(self):
+        """Dummies inside the ring, which complete a pair or fill the core."""
+        margin = 1 if self.ring else 0
+        return tuple((row, column) for row, column in self.dummies
+                     if margin <= row < self.grid_rows - margin and margin <= column < self.grid_columns - margin)
+
     def at(self, row, column):
         if (row, column) not in self.owners:
             raise LayoutError(f"position ({row}, {column}) is outside the "
@@ -128,21 +135,36 @@ def check_request(units, rows, columns, dummy_ring):
     if total > size:
         raise LayoutError(f"{total} segments do not fit in a {rows} by {columns} core "
                           f"of {size} positions")
-    odd = [f"unit {name} has {plural(count, 'segment')}"
-           for name, count in units.items() if count % 2]
+    odd = [name for name, count in units.items() if count % 2]
+    has_centre = size % 2 == 1
+    if len(odd) <= 1 + has_centre:
+        return
+    listed = [f"unit {name} has {plural(units[name], 'segment')}" for name in odd]
     leftover = size - total
     if leftover % 2:
-        odd.append(f"the core leaves {plural(leftover, 'position')} to dummies")
-    has_centre = size % 2 == 1
-    if len(odd) > 1 or (odd and not has_centre):
-        listed = odd[0] if len(odd) == 1 else ", ".join(odd[:-1]) + " and " + odd[-1]
-        if has_centre:
-            rule = (f"a {rows} by {columns} core has one centre position, "
-                    f"so at most one group can have an odd count")
-        else:
-            rule = (f"a {rows} by {columns} core has no centre position, "
-                    f"so no group can have an odd count")
-        raise LayoutError(f"{listed}: {rule} (the leftover dummies count as a group)")
+        listed.append(f"the core leaves {plural(leftover, 'position')} to dummies")
+    listed = listed[0] if len(listed) == 1 else ", ".join(listed[:-1]) + " and " + listed[-1]
+    if has_centre:
+        rule = (f"a {rows} by {columns} core has one centre position and one pair that a unit can share with a "
+                f"core dummy, so at most two units can have an odd count")
+    else:
+        rule = (f"a {rows} by {columns} core has no centre position, so only one unit can have an odd count, "
+                f"sharing a pair with a core dummy")
+    raise LayoutError(f"{listed}: {rule}")
+
+
+def odd_roles(counts, size):
+    """The group that takes the centre and the unit that shares a pair with a core dummy, or None.
+
+    counts holds the units and then the leftover dummies. Of two odd units the one with fewer segments shares
+    the pair, so that the larger one lies on the centre.
+    """
+    dummy = len(counts) - 1
+    odd = [group for group in range(dummy) if counts[group] % 2]
+    shared = min(odd, key=lambda group: counts[group]) if len(odd) > size % 2 else None
+    rest = [group for group in odd if group != shared]
+    centre = (rest[0] if rest else dummy) if size % 2 else None
+    return centre, shared
 
 
 def plural(count, noun):
@@ -201,7 +223,9 @@ def pattern(rows, dummy_ring=True):
 class Search:
     """Mirror pairs of the core handed between groups, the leftover dummies being the last group.
 
-    Coordinates are doubled offsets from the core centre, so that every sum stays a whole number.
+    A unit with an odd count in a core without a centre (or the second such unit in a core with one) holds one
+    pair with a core dummy, the shared pair, whose lower position it takes. Coordinates are doubled offsets from
+    the core centre, so that every sum stays a whole number.
     """
 
     def __init__(self, names, counts, rows, columns):
@@ -213,6 +237,8 @@ class Search:
         self.pairs = [(index, self.size - 1 - index) for index in range(self.size // 2)]
         self.centre = self.size // 2 if self.size % 2 else None
         self.neighbours = [self.core_neighbours(index) for index in range(self.size)]
+        centre_group, self.shared_unit = odd_roles(self.counts, self.size)
+        self.shared = self.dummy + 1
 
         # per-pair moment sums
         self.pair_moments = []
@@ -223,20 +249,28 @@ class Search:
         self.core_moments = [sum(values) for values in zip(*self.pair_moments)] or [0, 0, 0]
 
         # fixed start
-        # Groups take consecutive pairs in the caller's order, the one odd group takes the centre.
+        # Groups take consecutive pairs in the caller's order, the shared pair after its unit's own.
         self.group = []
-        for group, count in enumerate(self.counts):
+        for group, count in enumerate(self.counts[:-1]):
             self.group += [group] * (count // 2)
+            if group == self.shared_unit:
+                self.group.append(self.shared)
+        self.group += [self.dummy] * (len(self.pairs) - len(self.group))
         self.owner = [None] * self.size
         for pair, group in enumerate(self.group):
-            for index in self.pairs[pair]:
-                self.owner[index] = group
+            for index, owner in zip(self.pairs[pair], self.pair_owners(group)):
+                self.owner[index] = owner
         self.sums = [[0, 0, 0] for _ in self.counts]
         if self.centre is not None:
-            odd = next(group for group, count in enumerate(self.counts) if count % 2)
-            self.owner[self.centre] = odd
+            self.owner[self.centre] = centre_group
         for pair, group in enumerate(self.group):
             self.add(group, pair, 1)
+
+    def pair_owners(self, group):
+        return (self.shared_unit, self.dummy) if group == self.shared else (group, group)
+
+    def unit_of(self, group):
+        return self.shared_unit if group == self.shared else group
 
     def core_neighbours(self, index):
         row, column = divmod(index, self.columns)
@@ -252,8 +286,10 @@ class Search:
         return found
 
     def add(self, group, pair, sign):
+        # The shared pair gives its unit one position, half the pair's sums.
+        share = 2 if group == self.shared else 1
         for axis, value in enumerate(self.pair_moments[pair]):
-            self.sums[group][axis] += sign * value
+            self.sums[self.unit_of(group)][axis] += sign * (value // share)
 
     # The cost weighs each unit's count times how far its mean x*x, y*y and x*y lie from those of
     # the whole core, in square pitches, plus one for every 4-neighbour pair holding the same unit.
@@ -277,9 +313,8 @@ class Search:
         return moments + self.neighbour_cost(range(self.size))
 
     def local_cost(self, first, second):
-        group, other = self.group[first], self.group[second]
-        moments = self.moment_cost(group, self.sums[group])
-        moments += self.moment_cost(other, self.sums[other])
+        units = {self.unit_of(self.group[first]), self.unit_of(self.group[second])}
+        moments = sum(self.moment_cost(unit, self.sums[unit]) for unit in units)
         return moments + self.neighbour_cost(self.pairs[first] + self.pairs[second])
 
     def swap_gain(self, first, second):
@@ -296,10 +331,10 @@ class Search:
         self.add(group, second, 1)
         self.add(other, first, 1)
         self.group[first], self.group[second] = other, group
-        for index in self.pairs[first]:
-            self.owner[index] = other
-        for index in self.pairs[second]:
-            self.owner[index] = group
+        for index, owner in zip(self.pairs[first], self.pair_owners(other)):
+            self.owner[index] = owner
+        for index, owner in zip(self.pairs[second], self.pair_owners(group)):
+            self.owner[index] = owner
 
     def run(self, passes):
         """First-improvement passes over all pairs of pairs, until a pass gains nothing."""
@@ -338,7 +373,8 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
 
     size gives model, w, l and fingers of one segment. drains maps each unit to its drain net, and gates and
     sources map a unit to its gate and source net where these are not gate and supply. Dummies tie every
-    terminal to supply. Every net that a segment reaches by a lane gets a met3 lane over every active column
+    terminal to supply, but a dummy inside the core of a one-gate array sits on the gate line, so its gate is on
+    the gate net and its drain on supply. Every net that a segment reaches by a lane gets a met3 lane over every active column
     and a met2 track below the rings, all of one length, so that the units see the same wiring. One gate net
     for all units leaves on met3 lanes beside the dummy columns. A row whose segments share a source net joins
     them with met1 bands, and a row that mixes source nets gives each segment a source lane instead, as does
@@ -362,6 +398,18 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
                                  nets={"d": drains[unit], "g": gates[unit], "s": sources[unit], "b": supply})
     dummy = device.mos(canvas.layout, size["model"], size["w"], size["l"], size["fingers"],
                        name=f"{name}_dummy", tech=tech, nets={"d": supply, "g": supply, "s": supply, "b": supply})
+    core_dummy = dummy
+    if one_gate and placement.core_dummies:
+        core_dummy = device.mos(canvas.layout, size["model"], size["w"], size["l"], size["fingers"],
+                                name=f"{name}_core_dummy", tech=tech,
+                                nets={"d": supply, "g": gate, "s": supply, "b": supply})
+    core = set(placement.core_dummies)
+
+    def cell_at(row, column):
+        unit = placement.at(row, column)
+        if unit is not None:
+            return cells[unit]
+        return core_dummy if (row, column) in core else dummy
     frame = dummy.frame
     diff = frame["diff"]
     gate_rail = frame["gate_rail"]
@@ -442,8 +490,7 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
     # PLACE
     for row in range(placement.grid_rows):
         for column in range(placement.grid_columns):
-            unit = placement.at(row, column)
-            canvas.place(cells[unit] if unit is not None else dummy, *origin(row, column))
+            canvas.place(cell_at(row, column), *origin(row, column))
     first, last = 1, placement.grid_columns - 2
     centre = diff.width() // 2
 
@@ -599,10 +646,16 @@ def draw(canvas, placement, size, drains, gate, supply, substrate, name, gates=N
     # DEVICE PINS FOR THE CHECKS
     for row in range(placement.grid_rows):
         for column in range(placement.grid_columns):
-            unit = placement.at(row, column)
-            primitive = cells[unit] if unit is not None else dummy
-            # A dummy ties its gate and drain to its source inside, so only the source is wired.
-            for pin in primitive.pins if unit is not None else primitive.pins[:1]:
+            primitive = cell_at(row, column)
+            # A dummy ties its drain, and its gate unless it is on the gate line, to its source inside, so only
+            # the source and gate rails are wired.
+            if placement.at(row, column) is not None:
+                pins = primitive.pins
+            elif primitive is dummy:
+                pins = primitive.pins[:1]
+            else:
+                pins = [pin for pin in primitive.pins if pin.layer == "met1"]
+            for pin in pins:
                 canvas.wiring.pin(pin.net, pin.layer, box_nm(pin.box).moved(db.Vector(*origin(row, column))))
 
     devices = []
@@ -663,11 +716,6 @@ def check_drawing(placement, size, drains, gates, sources, supply, substrate, te
         raise LayoutError(f"placement must come from place(), got {placement!r}")
     if not placement.ring:
         raise LayoutError("the drawn array needs the dummy ring: place(..., dummy_ring=True)")
-    inner = [position for position in placement.dummies
-             if 0 < position[0] < placement.grid_rows - 1 and 0 < position[1] < placement.grid_columns - 1]
-    if inner:
-        raise LayoutError(f"{len(inner)} dummies inside the core: the gate lines would tie them to the "
-                          "gate net, so fill the core with units")
     if placement.columns < 2:
         raise LayoutError("the drawn array needs two active columns or more for its supply straps")
     polarity = tech.device(size["model"]).polarity
@@ -694,3 +742,9 @@ def check_drawing(placement, size, drains, gates, sources, supply, substrate, te
             raise LayoutError(f"unit {unit}: the source net {sources[unit]} is also its drain or gate")
         if sources[unit] == substrate != supply:
             raise LayoutError(f"unit {unit}: a source on the substrate {substrate} would short the well")
+    for row, column in placement.core_dummies:
+        off = sorted({sources[unit] for unit, segment_row, _ in placement.segments if segment_row == row} - {supply})
+        if off:
+            raise LayoutError(f"the core dummy at row {row} column {column} has its source on {supply}, which "
+                              f"the segments of its row on {', '.join(off)} can't join: keep core dummies in rows "
+                              f"on the supply")

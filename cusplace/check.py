@@ -32,9 +32,10 @@ class Item:
     name: str
     passed: bool
     text: str
+    figure: bool = False
 
     def line(self):
-        verdict = "pass" if self.passed else "MISS"
+        verdict = "figure" if self.figure else "pass" if self.passed else "MISS"
         return f"{self.check:<9} {self.name:<26} {verdict}  {self.text}"
 
 
@@ -286,13 +287,28 @@ def is_dummy(segment, supply):
     return segment.nets() == {supply}
 
 
+def carries_nothing(segment, supply):
+    """A dummy, or a core dummy whose gate is on the gate line and whose drain is on the supply."""
+    return segment.terminals == {supply}
+
+
+def inner(array):
+    last_row, last_column = len(array.rows) - 1, len(array.columns) - 1
+    return [(row, column) for row in range(1, last_row) for column in range(1, last_column)]
+
+
+def core_dummies(array):
+    return [array.cells[place] for place in inner(array)
+            if place in array.cells and carries_nothing(array.cells[place], array.supply)]
+
+
 def units(array):
     """Active segments grouped by drain net, with a short name for each group."""
     groups = defaultdict(list)
     for segment in array.segments:
-        if not is_dummy(segment, array.supply):
+        if not carries_nothing(segment, array.supply):
             drains = segment.terminals - {array.supply}
-            groups[",".join(sorted(drains)) or "(no drain)"].append(segment)
+            groups[",".join(sorted(drains))].append(segment)
     parts = {net: set(net.split(",")) for net in groups}
     shared = set.intersection(*parts.values()) if len(parts) > 1 else set()
     return {",".join(sorted(parts[net] - shared)) or net: members for net, members in groups.items()}
@@ -301,16 +317,34 @@ def units(array):
 # CHECKS
 
 def centroid_items(array):
-    centre = array.centre
+    """Every unit with an even count centred, and each odd one's offset, which its pair with a core dummy judges."""
     items = []
-    for name, members in sorted(units(array).items()):
-        x = statistics.fmean(segment.x for segment in members) - centre.x
-        y = statistics.fmean(segment.y for segment in members) - centre.y
+    odd = []
+    for name, members in sorted(units(array).items(), key=lambda item: natural(item[0])):
+        x, y = offset(array, members)
+        text = f"{len(members)} {'segment' if len(members) == 1 else 'segments'}, offset x {signed(x)} um, y {signed(y)} um"
+        if len(members) % 2:
+            odd += members
+            items.append(Item("centroid", name, True, text + ", an odd count, judged with the core dummies", figure=True))
+            continue
         passed = abs(x) <= CENTROID_LIMIT_UM and abs(y) <= CENTROID_LIMIT_UM
-        text = f"{len(members)} segments, offset x {signed(x)} um, y {signed(y)} um"
         text += f" (limit {CENTROID_LIMIT_UM} um)" if passed else f", off the array centre by more than {CENTROID_LIMIT_UM} um"
         items.append(Item("centroid", name, passed, text))
+    dummies = core_dummies(array)
+    if odd or dummies:
+        x, y = offset(array, odd + dummies)
+        passed = abs(x) <= CENTROID_LIMIT_UM and abs(y) <= CENTROID_LIMIT_UM
+        text = (f"{len(odd)} {'segment' if len(odd) == 1 else 'segments'} of odd units and {len(dummies)} core "
+                f"{'dummy' if len(dummies) == 1 else 'dummies'}, offset x {signed(x)} um, y {signed(y)} um")
+        text += f" (limit {CENTROID_LIMIT_UM} um)" if passed else f", off the array centre by more than {CENTROID_LIMIT_UM} um"
+        items.append(Item("centroid", "odd units with dummies", passed, text))
     return items
+
+
+def offset(array, members):
+    centre = array.centre
+    return (statistics.fmean(segment.x for segment in members) - centre.x,
+            statistics.fmean(segment.y for segment in members) - centre.y)
 
 
 def signed(value):
@@ -324,8 +358,7 @@ def dummy_items(array):
     missing = [place for place in edge if place not in array.cells]
     active = [place for place in edge if place in array.cells
               and not is_dummy(array.cells[place], array.supply)]
-    holes = [(row, column) for row in range(1, last_row) for column in range(1, last_column)
-             if (row, column) not in array.cells]
+    holes = [place for place in inner(array) if place not in array.cells]
     items = []
     text = f"{len(edge) - len(missing) - len(active)} of {len(edge)} positions on the outer ring hold a dummy"
     if missing:
@@ -334,9 +367,11 @@ def dummy_items(array):
         text += ", unit segments at " + places(active)
     items.append(Item("dummies", "outer ring", not missing and not active, text))
     core = (last_row - 1) * (last_column - 1)
-    items.append(Item("dummies", "inner positions", not holes,
-                      f"{core - len(holes)} of {core} inner positions hold a segment"
-                      + (", none at " + places(holes) if holes else "")))
+    dummies = len(core_dummies(array))
+    text = f"{core - len(holes)} of {core} inner positions hold a segment"
+    if dummies:
+        text += f", {dummies} of them a core {'dummy' if dummies == 1 else 'dummies'}"
+    items.append(Item("dummies", "inner positions", not holes, text + (", none at " + places(holes) if holes else "")))
     return items
 
 

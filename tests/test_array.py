@@ -8,6 +8,7 @@ from cusplace import array
 from cusplace.primitive import LayoutError
 
 SOURCES = {**{str(index): 4 for index in range(1, 9)}, "reference": 16}
+SEGMENTED = {**{f"T{index}": 8 for index in range(1, 8)}, "L0": 1, "L1": 2, "L2": 4, "reference": 16}
 LABELS = {"reference": "R"}
 UNIT_NEIGHBOURS = 1
 REFERENCE_NEIGHBOURS = 4
@@ -59,6 +60,55 @@ def test_odd_unit_takes_the_centre():
                                                           for column in range(1, 4)]
 
 
+# WEIGHTED UNITS
+
+def mirror(placement, position):
+    row, column = position
+    return placement.grid_rows - 1 - row, placement.grid_columns - 1 - column
+
+
+def test_segmented_units_are_centred_but_the_smallest():
+    placement = array.place(SEGMENTED, 8, 10)
+    print()
+    print(placement.text(LABELS))
+    for unit, count in SEGMENTED.items():
+        assert placement.count(unit) == count
+        if count % 2 == 0:
+            assert placement.centroid(unit) == (0, 0), unit
+    assert len(placement.core_dummies) == 1
+    (single,) = placement.positions("L0")
+    assert placement.core_dummies == (mirror(placement, single),)
+    assert placement.centroid("L0") != (0, 0)
+
+
+@pytest.mark.parametrize("units, rows, columns, centre, shared", [
+    ({"A": 3, "B": 5}, 3, 3, "B", "A"),
+    ({"A": 5, "B": 3}, 3, 3, "A", "B"),
+    ({"A": 1, "B": 2}, 2, 2, None, "A"),
+    ({"A": 2, "B": 3}, 2, 3, None, "B"),
+])
+def test_an_odd_unit_shares_its_last_pair_with_a_core_dummy(units, rows, columns, centre, shared):
+    placement = array.place(units, rows, columns)
+    middle = (Fraction(placement.grid_rows - 1, 2), Fraction(placement.grid_columns - 1, 2))
+    if centre:
+        assert placement.at(*middle) == centre
+        assert placement.centroid(centre) == (0, 0)
+    (dummy,) = placement.core_dummies
+    partners = [position for position in placement.positions(shared) if placement.at(*mirror(placement, position)) is None]
+    assert partners == [mirror(placement, dummy)]
+    assert placement.count(shared) == units[shared]
+
+
+def test_the_search_keeps_the_shared_pair_whole():
+    for passes in range(4):
+        placement = array.place(SEGMENTED, 8, 10, passes=passes)
+        (dummy,) = placement.core_dummies
+        assert placement.positions("L0") == [mirror(placement, dummy)]
+        for unit in SEGMENTED:
+            if unit != "L0":
+                assert placement.centroid(unit) == (0, 0)
+
+
 def test_inner_dummies_and_no_ring():
     placement = array.place({"A": 2, "B": 2}, 3, 5, dummy_ring=False)
     assert (placement.grid_rows, placement.grid_columns) == (3, 5)
@@ -73,13 +123,14 @@ def test_inner_dummies_and_no_ring():
 @pytest.mark.parametrize("units, rows, columns, message", [
     ({"A": 1, "B": 1, "C": 1}, 2, 2,
      "unit A has 1 segment, unit B has 1 segment, unit C has 1 segment and the core leaves "
-     "1 position to dummies: a 2 by 2 core has no centre position"),
-    ({"A": 3, "B": 5}, 3, 3,
-     "unit A has 3 segments, unit B has 5 segments and the core leaves 1 position to dummies: "
-     "a 3 by 3 core has one centre position, so at most one group can have an odd count"),
+     "1 position to dummies: a 2 by 2 core has no centre position, so only one unit can have an odd count"),
+    ({"A": 3, "B": 5, "C": 1}, 3, 3,
+     "unit A has 3 segments, unit B has 5 segments and unit C has 1 segment: a 3 by 3 core has one centre "
+     "position and one pair that a unit can share with a core dummy, so at most two units can have an odd count"),
     ({"A": 3, "B": 3}, 2, 4,
      "unit A has 3 segments and unit B has 3 segments: a 2 by 4 core has no centre position, "
-     "so no group can have an odd count"),
+     "so only one unit can have an odd count, sharing a pair with a core dummy"),
+    ({"A": 1, "B": 3}, 2, 2, "a 2 by 2 core has no centre position, so only one unit can have an odd count"),
     ({"A": 6, "B": 4}, 3, 3, "10 segments do not fit in a 3 by 3 core of 9 positions"),
     ({"A": 0}, 2, 2, "unit A must have a whole number of at least 1 segment, got 0"),
     ({"A": -2}, 2, 2, "unit A must have a whole number of at least 1 segment, got -2"),
@@ -150,6 +201,7 @@ def test_search_disperses_the_source_array():
     ({"A": 2, "B": 6, "C": 8}, 4, 4),
     ({"A": 4, "B": 5}, 3, 3),
     (SOURCES, 6, 8),
+    (SEGMENTED, 8, 10),
 ])
 def test_more_passes_never_raise_the_cost(units, rows, columns):
     costs = [array.cost(array.place(units, rows, columns, passes=passes)) for passes in range(5)]
@@ -225,7 +277,7 @@ def test_drawn_wiring_is_clean_and_the_units_matched():
 @pytest.mark.parametrize("case, message", [
     ("nfet", "supply and substrate must be one net"),
     ("no ring", "needs the dummy ring"),
-    ("inner dummy", "dummies inside the core"),
+    ("core dummy off the supply", "keep core dummies in rows on the supply"),
     ("one column", "two active columns"),
     ("odd fingers", "even number of fingers"),
 ])
@@ -235,8 +287,11 @@ def test_drawing_refuses_what_it_cannot_draw(case, message):
         size = SEGMENT | {"model": "nfet_g5v0d10v5"}
     elif case == "no ring":
         ring = False
-    elif case == "inner dummy":
-        units, rows, columns = {"A": 4, "B": 4}, 3, 3
+    elif case == "core dummy off the supply":
+        placement = array.place({"A": 2, "B": 1}, 1, 4)
+        with pytest.raises(LayoutError, match=message):
+            drawn_with(placement, sources={"A": "SOURCE", "B": "SOURCE"})
+        return
     elif case == "one column":
         units, rows, columns = {"A": 2}, 2, 1
     elif case == "odd fingers":
@@ -270,6 +325,22 @@ def drawn_with(placement, size=SEGMENT, **nets):
     drains = nets.pop("drains", {unit: f"DRAIN_{unit}" for unit in placement.units})
     supply, substrate = ("VSS", "VSS") if size["model"].startswith("nfet") else ("VDD", "VSS")
     return canvas, array.draw(canvas, placement, size, drains, "GATE", supply, substrate, "sample", **nets)
+
+
+@pytest.mark.parametrize("gates", [None, {"A": "GATE_A", "B": "GATE_B"}])
+def test_a_core_dummy_is_drawn_and_wired(tmp_path, gates):
+    placement = array.place({"A": 4, "B": 3}, 2, 4)
+    size = SEGMENT | {"w": 8.0, "fingers": 4}
+    canvas, result = drawn_with(placement, size, **({"gates": gates} if gates else {}))
+    assert result.wiring.check() == []
+    layout = canvas.layout
+    (dummy,) = placement.core_dummies
+    pitch_x, pitch_y = result.pitch
+    placed = {(instance.trans.disp.y // pitch_y, instance.trans.disp.x // pitch_x): instance.cell.name
+              for instance in canvas.top.each_inst()}
+    assert placed[dummy] == ("sample_dummy" if gates else "sample_core_dummy")
+    assert sum(name == "sample_core_dummy" for name in placed.values()) == (0 if gates else 1)
+    assert layout.cell("sample_core_dummy") is None if gates else layout.cell("sample_core_dummy") is not None
 
 
 def test_gate_may_be_a_drain_for_a_diode():

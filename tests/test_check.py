@@ -99,6 +99,72 @@ def test_swapped_neighbours_move_both_centroids_a_quarter_pitch(tmp_path, design
     assert quarter == pytest.approx(3.4, abs=0.01)
 
 
+# WEIGHTED UNITS
+# C has one segment and shares its pair with the core dummy D.
+WEIGHTED = ["ABCA", "ADBA"]
+
+
+def weighted(shift=None, rows=WEIGHTED):
+    shift = shift or {}
+    segments = []
+    for row in range(len(rows) + 2):
+        for column in range(len(rows[0]) + 2):
+            inside = 0 < row <= len(rows) and 0 < column <= len(rows[0])
+            unit = rows[row - 1][column - 1] if inside else None
+            if unit == "D":
+                x, y = column * PITCH[0] + shift.get("D", 0.0), row * PITCH[1]
+                segments.append(Segment(db.DBox(x - 3, y - 4, x + 3, y + 4), 2, 10.0, 5.0, frozenset({"VBP"}),
+                                        frozenset({"VDD"})))
+            else:
+                segments.append(segment(row, column, unit, shift.get(unit, 0.0)))
+    return segments
+
+
+def test_weighted_array_passes_with_the_odd_unit_as_a_figure():
+    built = arrayed(weighted())
+    items = by_name(check.centroid_items(built) + check.dummy_items(built))
+    assert all(item.passed for item in items.values())
+    single = items[("centroid", "DRAIN_C")]
+    assert single.figure
+    assert "1 segment, offset x +5.000 um, y -6.000 um" in single.text
+    assert "offset x +0.000 um, y +0.000 um" in items[("centroid", "odd units with dummies")].text
+    assert "8 of 8 inner positions hold a segment, 1 of them a core dummy" in items[("dummies", "inner positions")].text
+    assert set(check.units(built)) == {"DRAIN_A", "DRAIN_B", "DRAIN_C"}
+
+
+@pytest.mark.parametrize("shift, passes", [(0.09, True), (0.11, False), (-0.09, True), (-0.11, False)])
+def test_odd_unit_and_core_dummy_either_side_of_the_limit(shift, passes):
+    items = by_name(check.centroid_items(arrayed(weighted({"C": shift}))))
+    assert items[("centroid", "odd units with dummies")].passed is passes
+    assert f"offset x {shift / 2:+.3f} um" in items[("centroid", "odd units with dummies")].text
+    assert items[("centroid", "DRAIN_C")].passed
+
+
+def test_an_even_unit_off_the_centre_fails_beside_an_odd_one():
+    items = by_name(check.centroid_items(arrayed(weighted({"B": 0.06, "C": 3.0}))))
+    assert not items[("centroid", "DRAIN_B")].passed
+    assert items[("centroid", "DRAIN_C")].passed
+    assert not items[("centroid", "odd units with dummies")].passed
+
+
+@pytest.mark.parametrize("moved", ["B", "D"])
+def test_weighted_units_in_both_orders_give_the_same_verdict(moved):
+    segments = weighted({moved: 0.12})
+    forward = [item.line() for item in check.centroid_items(arrayed(segments))]
+    backward = [item.line() for item in check.centroid_items(arrayed(list(reversed(segments))))]
+    assert forward == backward
+    missed = {line.split()[1] for line in forward if "MISS" in line}
+    assert missed == ({"DRAIN_B"} if moved == "B" else {"odd"})
+
+
+def test_core_dummy_on_the_outer_ring_fails():
+    segments = [item for item in weighted() if (item.x, item.y) != (2 * PITCH[0], 0.0)]
+    x = 2 * PITCH[0]
+    segments.append(Segment(db.DBox(x - 3, -4, x + 3, 4), 2, 10.0, 5.0, frozenset({"VBP"}), frozenset({"VDD"})))
+    items = by_name(check.dummy_items(arrayed(segments)))
+    assert "unit segments at row 1 column 3" in items[("dummies", "outer ring")].text
+
+
 # DUMMIES
 
 def test_one_missing_dummy_fails():

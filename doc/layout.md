@@ -131,4 +131,4 @@ Every row of the specification measures the extracted csdac9, wire resistance in
 
 - One track per net keeps the slice's channel free of crossings but makes it taller than it needs to be.
 - csdac9_seg carries its own ring so that it is signed off alone. The array draws the same device without it.
-- The array draws pfet segments only, needs an even number of fingers, and refuses dummies inside the core.
+- The array draws pfet segments only and needs an even number of fingers. A dummy inside the core, which a unit of odd count needs as the partner of its last segment, sits on the gate line with its drain on VDD (csdac6s, "The unit array").
