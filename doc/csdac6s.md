@@ -41,7 +41,7 @@ A request that can't be placed this way is refused with its reason. A core witho
 
 ## Figures
 
-From `make csdac6s` (blocks/csdac6s/layout.py) and `make check-layout-csdac6s`, both on the commit that adds the array.
+From `make csdac6s` (blocks/csdac6s/layout.py) and `make check-layout-csdac6s`, both on 9866b1a.
 
 | Figure | Value |
 |---|---|

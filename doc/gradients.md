@@ -25,7 +25,7 @@ The script stops with the reason and prints no table when a GDS is missing or ca
 
 ## Results
 
-The tables below were printed by `python3 doc/gradients.py` on the GDS that `make` built at COMMIT.
+The tables below were printed by `python3 doc/gradients.py` on the GDS that `make` built at 9866b1a.
 
 <!-- printed by python3 doc/gradients.py, begin -->
 GDS read: build/gds/csdac9_array.gds, build/gds/csdac6s_array.gds
