@@ -4,7 +4,7 @@ from pathlib import Path
 
 from blocks.csdac6s.schematic import drain
 from blocks.csdac6s.sizing import SIZING, SizingError, read_sizing
-from blocks.csdac9.layout import array_figures
+from blocks.csdac9.layout import array_figures, gate_area_line
 from cusplace import array
 from cusplace.route import Canvas
 from cusplace.tech import load
@@ -31,13 +31,9 @@ def report(canvas):
     result = canvas.array
     placement = result.placement
     pitch_x, pitch_y = result.pitch
-    figures = array_figures(canvas)
-    gate = figures["gate_um2"]
     box = canvas.top.dbbox()
     lines = [f"csdac6s_array: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2",
-             f"csdac6s_array: gate area {gate:.1f} um2, {100 * gate / figures['active_um2']:.1f} % of the active "
-             f"segments ({figures['active_um2']:.0f} um2), {100 * gate / figures['ringed_um2']:.1f} % with the dummy "
-             f"ring ({figures['ringed_um2']:.0f} um2), {100 * gate / figures['cell_um2']:.1f} % of the cell"]
+             gate_area_line("csdac6s_array", array_figures(canvas))]
     for unit in placement.units:
         x, y = placement.centroid(unit)
         lines.append(f"csdac6s_array: unit {unit}, {placement.count(unit)} segments, centroid offset "

@@ -187,6 +187,13 @@ def array_figures(canvas):
     return {"gate_um2": gate, "active_um2": active, "ringed_um2": ringed, "cell_um2": cell}
 
 
+def gate_area_line(name, figures):
+    gate = figures["gate_um2"]
+    return (f"{name}: gate area {gate:.1f} um2, {100 * gate / figures['active_um2']:.1f} % of the active segments "
+            f"({figures['active_um2']:.0f} um2), {100 * gate / figures['ringed_um2']:.1f} % with the dummy ring "
+            f"({figures['ringed_um2']:.0f} um2), {100 * gate / figures['cell_um2']:.1f} % of the cell")
+
+
 def routes(canvas):
     """Length and vias of every net the router joined, and the spread of the matched unit drains."""
     lines = [report.line() for report in (canvas.router.wiring.report(net) for net in canvas.router.routed)]
@@ -206,12 +213,7 @@ def main(argv=None):
         box = canvas.top.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
         if name == "csdac9_array":
-            figures = array_figures(canvas)
-            gate = figures["gate_um2"]
-            print(f"csdac9_array: gate area {gate:.1f} um2, {100 * gate / figures['active_um2']:.1f} % of the "
-                  f"active segments ({figures['active_um2']:.0f} um2), {100 * gate / figures['ringed_um2']:.1f} % "
-                  f"with the dummy ring ({figures['ringed_um2']:.0f} um2), {100 * gate / figures['cell_um2']:.1f} % "
-                  f"of the cell")
+            print(gate_area_line(name, array_figures(canvas)))
             matched = canvas.wiring.matched([f"CASCODE_SOURCE{unit}" for unit in range(1, sizing["design"]["units"] + 1)])
             print(f"csdac9_array: unit drains {'equal' if matched['equal'] else 'unequal'}, "
                   f"{matched['reports']['CASCODE_SOURCE1'].line()}")
