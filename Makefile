@@ -12,12 +12,14 @@ STRDAC16_CELLS := strdac16_string strdac16_tree strdac16
 STRDAC16_GDS := $(STRDAC16_CELLS:%=build/gds/%.gds)
 STRDAC16_SPICE := $(STRDAC16_CELLS:%=build/spice/%.spice)
 STRDAC16_VIEWS := $(STRDAC16_GDS) $(STRDAC16_SPICE)
-CSDAC6S_CELLS := csdac6s_array
-CSDAC6S_VIEWS := $(CSDAC6S_CELLS:%=build/gds/%.gds) $(CSDAC6S_CELLS:%=build/spice/%.spice)
+CSDAC6S_CELLS := csdac6s_array csdac6s
+CSDAC6S_SPICE := $(CSDAC6S_CELLS:%=build/spice/%.spice)
+CSDAC6S_VIEWS := $(CSDAC6S_CELLS:%=build/gds/%.gds) $(CSDAC6S_SPICE)
 
 .PHONY: all install sizing schematic layout primitives strdac16 csdac6s check-layout check-layout-csdac9 \
-	check-layout-string check-layout-csdac6s gradients encoder test signoff \
-	signoff-primitives signoff-strdac16 signoff-csdac6s crossings crossings-csdac9 crossings-strdac16 datasheet clean
+	check-layout-string check-layout-csdac6s encoder decoder test signoff \
+	signoff-primitives signoff-strdac16 signoff-csdac6s crossings crossings-csdac9 crossings-strdac16 \
+	crossings-csdac6s datasheet clean
 
 all: $(SPICE) $(GDS) $(PRIMITIVE_VIEWS) $(STRDAC16_VIEWS) $(CSDAC6S_VIEWS)
 
@@ -68,10 +70,13 @@ build/gds/strdac16_tree.gds build/gds/strdac16.gds &: build/strdac16/sizing.json
 csdac6s: $(CSDAC6S_VIEWS)
 build/csdac6s/sizing.json: build/sizing.json blocks/csdac6s/sizing.py
 	$(PYTHON) -m blocks.csdac6s.sizing
-build/spice/csdac6s_array.spice: build/csdac6s/sizing.json blocks/csdac6s/schematic.py cusplace/netlist.py
+$(CSDAC6S_SPICE) &: build/csdac6s/sizing.json blocks/csdac6s/schematic.py blocks/csdac9/schematic.py cusplace/netlist.py
 	$(PYTHON) -m blocks.csdac6s.schematic
+# The array is a target of its own, which the layout fault of the array builds alone.
 build/gds/csdac6s_array.gds: build/csdac6s/sizing.json blocks/csdac6s/layout.py blocks/csdac9/layout.py $(LIBRARY)
 	$(PYTHON) -m blocks.csdac6s.layout csdac6s_array
+build/gds/csdac6s.gds: build/csdac6s/sizing.json blocks/csdac6s/layout.py blocks/csdac9/layout.py $(LIBRARY)
+	$(PYTHON) -m blocks.csdac6s.layout csdac6s
 
 # LAYOUT CHECK
 check-layout: check-layout-csdac9 check-layout-string check-layout-csdac6s
@@ -96,9 +101,18 @@ build/dem/encoder.vvp: rtl/dem_encoder.v tb/dem_encoder_tb.v
 build/dem/%.trace: build/dem/encoder.vvp tests/cases/encoder/%.codes
 	vvp -n $< +codes=tests/cases/encoder/$*.codes +trace=$@
 
+# DECODER
+decoder: build/seg/decoder.trace build/.installed
+	$(PYTHON) -m blocks.csdac6s.decoder build/seg/decoder.trace
+build/seg/decoder.vvp: rtl/seg_decoder.v tb/seg_decoder_tb.v
+	mkdir -p build/seg
+	iverilog -g2005 -Wall -o $@ $^
+build/seg/decoder.trace: build/seg/decoder.vvp
+	vvp -n $< +trace=$@
+
 # TEST
-test: all check-layout encoder
-	$(PYTHON) -m pytest -q -rxX -m "not strdac16_bench"
+test: all check-layout encoder decoder
+	$(PYTHON) -m pytest -q -rxX -m "not strdac16_bench and not csdac6s_bench"
 
 # SIGNOFF
 # The run folders lie outside the project where SIGNOFF_FOLDERS says so, so that the faults of one
@@ -112,17 +126,21 @@ signoff-primitives: all
 signoff-strdac16: all
 	signoff run signoff/strdac16.toml --out $(SIGNOFF_FOLDERS)/strdac16
 	STRDAC16_SIGNOFF_RUN=$(SIGNOFF_FOLDERS)/strdac16 $(PYTHON) -m pytest -q -rxX -m strdac16_bench tests/test_strdac16_bench.py
+# The csdac6s bench test runs the eleven-state dc bench and the 64-code run at tt on two samples.
 signoff-csdac6s: all
 	signoff run signoff/csdac6s.toml --out $(SIGNOFF_FOLDERS)/csdac6s
+	$(PYTHON) -m pytest -q -rxX -m csdac6s_bench tests/test_csdac6s_bench.py
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance
 # over 40 samples at the two that leave the output the least room.
 # strdac16's dc and settle benches, each a single short run, go once to each crossing of
 # signoff/strdac16_crossings.toml, beside the string current by hand with the kit's coefficients.
+# csdac6s's dc bench, its shortest, goes once to each crossing of signoff/csdac6s_crossings.toml.
 CROSSINGS = $(shell $(PYTHON) doc/crossings.py --names)
 STRDAC16_CROSSINGS = $(shell $(PYTHON) doc/crossings.py --design strdac16 --names)
-crossings: crossings-csdac9 crossings-strdac16
+CSDAC6S_CROSSINGS = $(shell $(PYTHON) doc/crossings.py --design csdac6s --names)
+crossings: crossings-csdac9 crossings-strdac16 crossings-csdac6s
 crossings-csdac9: all
 	signoff sim signoff/csdac9_crossings.toml dc compliance settle startup --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim signoff/csdac9_crossings.toml compliance --corner ss_cold,ff_hot_low --samples 40 --out build/crossings/mismatch
@@ -130,11 +148,16 @@ crossings-csdac9: all
 crossings-strdac16: all
 	signoff sim signoff/strdac16_crossings.toml dc settle --corner $(STRDAC16_CROSSINGS) --samples 0 --out build/crossings/strdac16/nominal
 	$(PYTHON) doc/crossings.py --design strdac16 build/crossings/strdac16 doc/strdac16_crossings_values.csv
+crossings-csdac6s: all
+	signoff sim signoff/csdac6s_crossings.toml dc --corner $(CSDAC6S_CROSSINGS) --samples 0 --out build/crossings/csdac6s/nominal
+	$(PYTHON) doc/crossings.py --design csdac6s build/crossings/csdac6s doc/csdac6s_crossings_values.csv
 
 # DATASHEET
-# From the last signoff runs in build/signoff/csdac9 and build/signoff/strdac16 and its own runs for
-# the curves. The compliance curves take steps of 0.05 s, where the bench takes 1 s. strdac16's
-# transfer comes from the nominal dc runs of its signoff run.
+# From the last signoff runs in build/signoff/csdac9, build/signoff/strdac16 and build/signoff/csdac6s
+# and its own runs for the curves. The compliance curves take steps of 0.05 s, where the bench takes
+# 1 s. strdac16's transfer comes from the nominal dc runs of its signoff run. csdac6s's transfer and
+# settling come from its signoff run alone, and its crossings from doc/csdac6s_crossings_values.csv
+# where make crossings-csdac6s has written it.
 CURVE_STEP = 0.05
 datasheet: all
 	signoff sim signoff/csdac9.toml dc --corner tt,ss_hot,ff_cold --out build/datasheet/dc

@@ -56,6 +56,46 @@ def read_codes(path, header, count):
     return [value for _, value in rows]
 
 
+def sweep_shifts(blocks, names, output, low, high):
+    """100 (max - min) / mean of each unit's current over its sweep of one output, one unit a name in order."""
+    if len(blocks) != len(names):
+        raise BenchError(f"{len(blocks)} sweeps of {output.upper()} found, not {len(names)}")
+    shifts = []
+    for name, rows in zip(names, blocks):
+        voltages = [voltage for voltage, _ in rows]
+        if len(rows) < 3 or abs(min(voltages) - low) > 1e-6 or abs(max(voltages) - high) > 1e-6:
+            raise BenchError(f"the {output.upper()} sweep of {name} does not run from {low} V to {high} V")
+        steps = [later - earlier for earlier, later in zip(voltages, voltages[1:])]
+        if not (all(step >= 0 for step in steps) or all(step <= 0 for step in steps)):
+            raise BenchError(f"the {output.upper()} sweep of {name} turns back at a step")
+        currents = [current for _, current in rows]
+        mean = sum(currents) / len(currents)
+        if not mean > 0:
+            raise BenchError(f"{name} sources no current into {output.upper()}")
+        shifts.append(100 * (max(currents) - min(currents)) / mean)
+    return shifts
+
+
+def sweeps(rows, count):
+    """The sweeps of one compliance run of count units: for each output, each unit's (voltage, current) rows.
+
+    Segment 1 to count sweeps OUTP and count + 1 to 2 count OUTN, read where the segment marker is whole.
+    """
+    found = {}
+    for _, segment, outp, current_p, outn, current_n in rows:
+        number = round(segment)
+        if abs(segment - number) > 1e-9:
+            continue
+        if not 1 <= number <= 2 * count:
+            raise BenchError(f"segment {number} lies outside 1 to {2 * count}")
+        found.setdefault(number, []).append((outp, current_p) if number <= count else (outn, current_n))
+    missing = [number for number in range(1, 2 * count + 1) if number not in found]
+    if missing:
+        raise BenchError(f"the run has no sweep in segment {', '.join(map(str, missing))}")
+    return {"outp": [found[number] for number in range(1, count + 1)],
+            "outn": [found[number] for number in range(count + 1, 2 * count + 1)]}
+
+
 def post(argv, file_name, measure):
     """A post script's main: measure(path) gives the figures, printed as name = value, or exit 1.
 

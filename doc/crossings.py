@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGNS = ("csdac9", "strdac16")
+DESIGNS = ("csdac9", "strdac16", "csdac6s")
 RUNS = ("nominal", "mismatch")
 
 

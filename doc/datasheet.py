@@ -14,6 +14,7 @@ import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 ROOT = Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "benches"):
@@ -24,6 +25,7 @@ import compliance_post
 import dc_post
 import settle_post
 import startup_post
+from blocks.csdac6s import sizing as csdac6s_sizing
 from wrdata import BenchError, read_run
 
 
@@ -34,17 +36,24 @@ def bench_module(name, path):
     return module
 
 
-# strdac16's post scripts have the same module names as csdac9's, so they are loaded by path.
+# The post scripts of strdac16 and csdac6s have the same module names as csdac9's, so they are loaded by path.
 strdac16_dc = bench_module("strdac16_dc_post", "benches/strdac16/dc_post.py")
 strdac16_settle = bench_module("strdac16_settle_post", "benches/strdac16/settle_post.py")
+csdac6s_dc = bench_module("csdac6s_dc_post", "benches/csdac6s/dc_post.py")
+csdac6s_settle = bench_module("csdac6s_settle_post", "benches/csdac6s/settle_post.py")
 
 CONFIG = Path("signoff/csdac9.toml")
 SIGNOFF = Path("build/signoff/csdac9")
 STRDAC16_CONFIG = Path("signoff/strdac16.toml")
 STRDAC16_SIGNOFF = Path("build/signoff/strdac16")
-PARTS = ("csdac9", "strdac16")
+CSDAC6S_CONFIG = Path("signoff/csdac6s.toml")
+CSDAC6S_SIGNOFF = Path("build/signoff/csdac6s")
+PARTS = ("csdac9", "strdac16", "csdac6s")
 SIMS = Path("build/datasheet")
 CROSSINGS = Path("doc/crossings_values.csv")
+CSDAC6S_CROSSINGS = Path("doc/csdac6s_crossings_values.csv")
+CSDAC6S_CROSSING_CONFIG = Path("signoff/csdac6s_crossings.toml")
+CROSSING_PICTURES = {"csdac9": "crossings.png", "csdac6s": "csdac6s_crossings.png"}
 GDS = Path("build/gds")
 SIZING = Path("build/sizing.json")
 OUTPUT = Path("doc/datasheet.md")
@@ -61,8 +70,9 @@ LSB_VOLTS = settle_post.LSB
 CELLS = ("csdac9_seg", "csdac9_slice", "csdac9_bias", "csdac9_array", "csdac9")
 STRDAC16_CELLS = ("strdac16_string", "strdac16_tree", "strdac16")
 STRDAC16_LSB_VOLTS = strdac16_settle.LSB
-# Time shown before and after each judged edge of the strdac16 settle bench, in s
-STEP_WINDOW = (-5e-9, 40e-9)
+CSDAC6S_CELLS = ("csdac6s_array", "csdac6s")
+# Render csdac6s's array at 640 pixels, since at csdac9's 720 its hatching makes a picture just over LARGEST_IMAGE.
+CSDAC6S_ARRAY_WIDTH = 640
 SIM_ARGUMENTS = {
     "dc": "--corner tt,ss_hot,ff_cold",
     "compliance": f"--corner ss_hot --samples 0 --at step={CURVE_STEP}",
@@ -110,6 +120,27 @@ class Result:
     worst: Value | None
     margin: float | None
     status: str
+
+
+@dataclass
+class StepBench:
+    """A settle bench that steps through a schedule of codes, as plot_steps draws it.
+
+    outputs gives the column of each output drawn, window the time drawn before and after each judged edge in s,
+    and target(rows, step, column) the level that an output settles to after step.
+    """
+    post: object
+    outputs: dict
+    window: tuple
+    edge: str
+    target: Callable
+    towards: str
+
+
+STRDAC16_STEPS = StepBench(strdac16_settle, {"OUT": 1}, (-5e-9, 40e-9), "B",
+                           lambda rows, step, column: strdac16_settle.level(step[1]), "the new level")
+CSDAC6S_STEPS = StepBench(csdac6s_settle, {"OUTP": 1, "OUTN": 2}, (-10e-9, 250e-9), "T and L",
+                          lambda rows, step, column: hold_end(csdac6s_settle, rows, step, column), "the final value")
 
 
 # CONFIGURATION
@@ -483,38 +514,53 @@ def plot_settling(runs, path, source):
     return drawn
 
 
-def step_times(runs):
-    """The settling time in s of every step of the strdac16 settle bench at each corner."""
-    return {corner: measured(strdac16_settle.settle_times, rows) for corner, rows in runs.items()}
+def step_times(runs, post=strdac16_settle):
+    """The settling time in s of every step of a settle bench at each corner, by default strdac16's."""
+    return {corner: measured(post.settle_times, rows) for corner, rows in runs.items()}
 
 
-def plot_steps(runs, times, path, source, limit_ns):
-    """OUT of strdac16 around each judged step at each corner, and its distance from the new code's level, with
+def hold_end(post, rows, step, column):
+    """An output at the end of the hold after step, which the post script takes as its final value."""
+    end = post.step_start(step) + post.HOLD + post.TIME_TOLERANCE
+    return [row for row in rows if row[0] <= end][-1][column]
+
+
+def plot_steps(runs, times, path, source, limit_ns, bench=STRDAC16_STEPS):
+    """Each output around each judged step at each corner, and its distance from the level it settles to, with
     the settling times of step_times; returns what it drew."""
     plt = pyplot()
-    judged = strdac16_settle.JUDGED
+    judged = bench.post.JUDGED
+    styles = dict(zip(bench.outputs, ("solid", "dashed")))
     figure, axes = plt.subplots(2, len(judged), figsize=(10, 5.4), layout="constrained", sharex=True)
     drawn = {}
     for corner, rows in runs.items():
         drawn[corner] = {}
         for column, step in enumerate(judged):
-            start = strdac16_settle.step_start(step)
-            window = [row for row in rows if start + STEP_WINDOW[0] <= row[0] <= start + STEP_WINDOW[1]]
+            start = bench.post.step_start(step)
+            window = [row for row in rows if start + bench.window[0] <= row[0] <= start + bench.window[1]]
             x = [(row[0] - start) * 1e9 for row in window]
-            volts = [row[1] for row in window]
-            error = [(volt - strdac16_settle.level(step[1])) / STRDAC16_LSB_VOLTS for volt in volts]
             took = 1e9 * times[corner][step]
-            axes[0][column].plot(x, volts, color=COLOURS.get(corner), linewidth=1, label=f"{corner}, {took:.1f} ns")
-            axes[1][column].plot(x, error, color=COLOURS.get(corner), linewidth=1)
-            drawn[corner][step] = {"time_ns": x, "volts": volts, "error_lsb": error, "settle_ns": took}
+            drawn[corner][step] = {"time_ns": x, "settle_ns": took}
+            for index, (output, place) in enumerate(bench.outputs.items()):
+                volts = [row[place] for row in window]
+                target = bench.target(rows, step, place)
+                error = [(volt - target) / bench.post.LSB for volt in volts]
+                label = f"{corner}, {took:.1f} ns" if index == 0 else None
+                axes[0][column].plot(x, volts, linestyle=styles[output], color=COLOURS.get(corner), linewidth=1,
+                                     label=label)
+                axes[1][column].plot(x, error, linestyle=styles[output], color=COLOURS.get(corner), linewidth=1)
+                drawn[corner][step][output] = {"volts": volts, "error_lsb": error}
+    title = "settling time"
+    if len(bench.outputs) > 1:
+        title += "\n" + ", ".join(f"{output} {style}" for output, style in styles.items())
     for column, (origin, destination) in enumerate(judged):
         axes[0][column].set(title=f"code {origin} to {destination}")
-        axes[0][column].legend(fontsize=7, title="settling time")
+        axes[0][column].legend(fontsize=7, title=title, title_fontsize=7 if len(bench.outputs) > 1 else None)
         axes[1][column].axhspan(-0.5, 0.5, color="0.85", zorder=0)
         axes[1][column].axvline(limit_ns, color="black", linestyle=":", linewidth=0.8)
-        axes[1][column].set(xlabel="time from the edge of B ns", ylim=(-3, 3))
-    axes[0][0].set_ylabel("V(OUT) V")
-    axes[1][0].set_ylabel("from the new level, LSB")
+        axes[1][column].set(xlabel=f"time from the edge of {bench.edge} ns", ylim=(-3, 3))
+    axes[0][0].set_ylabel(" and ".join(f"V({output})" for output in bench.outputs) + " V")
+    axes[1][0].set_ylabel(f"from {bench.towards}, LSB")
     save(figure, path, source)
     return drawn
 
@@ -637,10 +683,11 @@ def picture_top(gds, path, source):
 
 
 def unit_label(name):
-    """1 to 8 for the drains CASCODE_SOURCE1 to 8, R for the reference's."""
-    digits = re.search(r"(\d+)$", name)
-    if digits:
-        return digits.group(1)
+    """1 to 8 for csdac9's drains CASCODE_SOURCE1 to 8, T1 to T7 and L0 to L2 for csdac6s's CASCODE_SOURCE_T1
+    to CASCODE_SOURCE_L2, R for the reference's."""
+    found = re.search(r"_([TL]\d)$", name) or re.search(r"(\d+)$", name)
+    if found:
+        return found.group(1)
     if "REFERENCE" in name.upper():
         return "R"
     raise DatasheetError(f"the array's drain net {name} names no unit")
@@ -656,22 +703,26 @@ def array_units(gds):
         raise DatasheetError(str(error)) from None
     groups = {unit_label(name): members for name, members in check.units(array).items()}
     dummies = [segment for segment in array.segments if check.is_dummy(segment, array.supply)]
-    return groups, dummies
+    return groups, dummies + check.core_dummies(array)
 
 
-def picture_array(gds, path, source):
-    """The array as drawn, each segment boxed in its unit's colour; returns the boxes drawn."""
+def picture_array(gds, path, source, width=720):
+    """The array as drawn at width pixels, each segment boxed in its unit's colour; returns the boxes drawn."""
     plt = pyplot()
     groups, dummies = array_units(gds)
     with tempfile.TemporaryDirectory() as scratch:
         raw = Path(scratch) / "array.png"
-        box = render(gds, raw, 720)
+        box = render(gds, raw, width)
         image = plt.imread(raw)[:, :, :3]
     faded = 0.45 * image + 0.55
     figure, axis = plt.subplots(figsize=(9.5, 6.6 * box.height() / box.width() + 0.4), layout="constrained")
     axis.imshow(faded, extent=(box.left, box.right, box.bottom, box.top), interpolation="antialiased")
-    # Leave out tab10's grey, which the reference takes.
+    # Leave out the greys, which the reference takes. An array of more units than tab10 has colours takes tab20's,
+    # its dark shades first.
     palette = [colour for index, colour in enumerate(plt.get_cmap("tab10").colors) if index != 7]
+    if len(groups) - 1 > len(palette):
+        shades = plt.get_cmap("tab20").colors
+        palette = [shades[index] for index in [*range(0, 20, 2), *range(1, 20, 2)] if index not in (14, 15)]
     order = sorted(groups, key=lambda label: (label == "R", label.zfill(3)))
     drawn = {}
     for index, label in enumerate(order):
@@ -685,7 +736,8 @@ def picture_array(gds, path, source):
                       color="white" if label == "R" else "black")
             drawn[label].append((segment.x, segment.y))
         name = "reference" if label == "R" else f"unit {label}"
-        axis.plot([], [], "s", color=colour, alpha=0.6, label=f"{name}, {len(groups[label])} segments")
+        count = len(groups[label])
+        axis.plot([], [], "s", color=colour, alpha=0.6, label=f"{name}, {count} segment{'s' if count > 1 else ''}")
     for segment in dummies:
         axis.add_patch(plt.Rectangle((segment.box.left, segment.box.bottom), segment.box.width(),
                                      segment.box.height(), fill=False, edgecolor="0.5", linestyle=":"))
@@ -729,11 +781,12 @@ def figure_text(value):
 
 
 def limit_text(row):
+    # Print a limit to six digits, since four would put csdac6s's full scale of 149.625 to 165.375 as 149.6 to 165.4.
     parts = []
     if row.minimum is not None:
-        parts.append(f"at least {figure_text(row.minimum)}")
+        parts.append(f"at least {row.minimum:g}")
     if row.maximum is not None:
-        parts.append(f"at most {figure_text(row.maximum)}")
+        parts.append(f"at most {row.maximum:g}")
     return " and ".join(parts)
 
 
@@ -948,12 +1001,7 @@ def strdac16_text(context):
     inl = {corner: largest(transfer[corner]["inl_lsb"]) for corner in transfer}
     dnl = {corner: largest(transfer[corner]["dnl_lsb"]) for corner in transfer}
     corner, (origin, destination), took = slowest(c["times"], strdac16_settle.JUDGED)
-    others = [step for step in strdac16_settle.STEPS if step not in strdac16_settle.JUDGED]
-    unjudged = ""
-    for step in others:
-        other_corner, (other_origin, other_destination), other_took = slowest(c["times"], [step])
-        unjudged += (f" The step from {other_origin} to {other_destination} only sets up the carry, and no row "
-                     f"judges it. It takes up to {other_took * 1e9:.1f} ns, at {other_corner}.")
+    unjudged = unjudged_text(c["times"], strdac16_settle, "sets up the carry")
     held = [strdac16_settle.STEPS[0][0]] + [step[1] for step in strdac16_settle.STEPS]
     judged = [f"{step[0]} to {step[1]}" for step in strdac16_settle.JUDGED]
     settling = c["rows_by_name"]["settling"]
@@ -1015,6 +1063,120 @@ The string stands over the switch tree. VREFH, VDD and VSS have their pads on th
 ## Area
 
 {strdac16_area_table(c['report']['areas'])}
+
+The cell areas come from the sign-off report.
+"""
+    return text
+
+
+def csdac6s_area_table(areas, counts):
+    segments = sum(counts.values())
+    rows = [("csdac6s_array", f"the {segments} segments of the units and the reference, the core dummy and the "
+                              "ring of dummies"),
+            ("csdac6s", "the array, the ten slices and the bias cell")]
+    lines = ["| Cell | Holds | Area um^2 |", "|---|---|---|"]
+    lines += [f"| {cell} | {about} | {areas[cell]:.0f} |" for cell, about in rows]
+    return "\n".join(lines)
+
+
+def unjudged_text(times, post, role):
+    """A sentence on each step of a settle bench that no row judges, with what it does and its slowest time."""
+    text = ""
+    for step in post.STEPS:
+        if step not in post.JUDGED:
+            corner, (origin, destination), took = slowest(times, [step])
+            text += (f" The step from {origin} to {destination} only {role}, and no row judges it. "
+                     f"It takes up to {took * 1e9:.1f} ns, at {corner}.")
+    return text
+
+
+def csdac6s_text(context):
+    c = context
+    image = lambda name: os.path.relpath(c["images"] / name, c["output"].parent)
+    supply = {corner["name"]: corner["vdd"] for corner in c["config"].get("corner", [])}
+    counts = csdac6s_sizing.units()
+    lsb_ua = csdac6s_sizing.LSB_CURRENT * 1e6
+    weight, unary, binary = csdac6s_dc.UNARY_WEIGHT, csdac6s_dc.UNARY, csdac6s_dc.BINARY
+    codes = csdac6s_dc.CODES
+    transfer = c["transfer"]
+    inl = {corner: largest(transfer[corner]["inl_lsb"]) for corner in transfer}
+    dnl = {corner: largest(transfer[corner]["dnl_lsb"]) for corner in transfer}
+    post = csdac6s_settle
+    corner, (origin, destination), took = slowest(c["times"], post.JUDGED)
+    held = [post.STEPS[0][0]] + [step[1] for step in post.STEPS]
+    judged = [f"{step[0]} to {step[1]}" for step in post.JUDGED]
+    carry = [step for step in post.JUDGED if abs(step[1] - step[0]) == 1]
+    below = min(carry[0])
+    settling = c["rows_by_name"]["settling"]
+    if c["crossings"] is None:
+        not_run = (f"\n\nThe crossings of {CSDAC6S_CROSSING_CONFIG} were not run for this datasheet, since "
+                   f"{c['crossing_path']} does not exist.")
+        crossings = ""
+    else:
+        not_run = ""
+        crossings = (f"\n\n## Crossings\n\nThe dc bench runs once without mismatch at each crossing of "
+                     f"{CSDAC6S_CROSSING_CONFIG} (`make crossings-csdac6s`). {c['crossing_text']}")
+    text = f"""# csdac6s datasheet
+
+This part is generated by `make datasheet` with the csdac9 and strdac16 parts. It was written by `{c['command']}` at commit {c['commit']}. {tree_text(c['changed'])}
+
+The specification values, the transfer, the settling curves and the areas come from the sign-off run in {c['signoff']} (its spec/values.csv and spec/table.md, its dc runs of the mismatch samples in spec/dc, its nominal settle runs in spec/settle, and its report.json, signoff {c['report']['version']}, verdict {c['report']['verdict']}). The layout pictures come from {c['gds']}/csdac6s.gds and {c['gds']}/csdac6s_array.gds.
+
+## The block
+
+csdac6s is a 6-bit segmented current-steering DAC in the SKY130 thick-oxide devices. Seven unary units of {weight} LSB and three binary units of 1, 2 and 4 LSB steer their current to OUTP or to OUTN. The LSB is {lsb_ua:g} uA, so the output takes {codes} levels from 0 to {(codes - 1) * lsb_ua:g} uA. Every unit is built from source segments of {lsb_ua:g} uA in one common-centroid array with the reference, and each unit has a slice with its cascode, its two switches and their drivers. The reference of {counts['reference']} segments mirrors IREF, and a bias cell sets the cascode gate.
+
+The code is {weight} m + b. The unary inputs go high in thermometer order, T1 to Tm high and the others low, and L0 to L{binary - 1} carry the bits of b. A high input sends its unit to OUTP and a low one to OUTN, so OUTP and OUTN always add up to the full scale. The decoder in rtl/seg_decoder.v turns a 6-bit binary code into T1 to T{unary} and L0 to L{binary - 1}.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | {supply.get('tt', 3.3):g} V, from {min(supply.values()):g} V to {max(supply.values()):g} V |
+| VSS | ground | 0 V, the substrate |
+| IREF | reference input | {csdac6s_sizing.REFERENCE_CURRENT * 1e6:g} uA sunk from this pin to VSS. The pin is the gate line of every source segment, one VSG below VDD. |
+| T1 to T{unary} | logic inputs | 3.3 V CMOS levels. T k high steers unary unit k, {weight} LSB, to OUTP. |
+| L0 to L{binary - 1} | logic inputs | 3.3 V CMOS levels. L k high steers the binary unit of 2^k LSB to OUTP. |
+| OUTP | current output | the units whose input is high, into a node between 0.5 V and 2.5 V |
+| OUTN | current output | the units whose input is low, into a node between 0.5 V and 2.5 V |
+
+## Supply and reference
+
+The supply is 3.3 V +/- 10 %. The reference current is {csdac6s_sizing.REFERENCE_CURRENT * 1e6:g} uA, sunk from IREF, which makes an LSB of {lsb_ua:g} uA and a full scale of {(codes - 1) * lsb_ua:g} uA. signoff judges every row at these corners on the extracted csdac6s with wire resistance. A row with samples must hold for every mismatch sample.
+
+{corner_table(c['config'])}
+
+## Specification
+
+Each row gives its worst value over the corners and samples that signoff ran, where that value was found, and its margin, taken as in the csdac9 specification.
+
+{spec_table(c['results'])}{not_run}
+
+## Transfer, INL and DNL
+
+![Transfer, INL and DNL]({image('csdac6s_transfer.png')})
+
+The band spans the {c['samples']} mismatch samples of the sign-off run at each corner and the line is their median. The dc bench holds both outputs at 1.5 V and reads I(OUTP) in {csdac6s_dc.STATES} states, with every unit off, with L0, L1 and L2 alone, and with T1 to Tm on for m = 1 to {unary}. A unit's current does not depend on the others while both outputs are held, so the {codes} codes are built from these states. The INL is taken against the line through codes 0 and {codes - 1}, and the DNL is each step over the mean step, less 1. The largest INL in these runs is {', '.join(f'{figure_text(inl[corner])} LSB at {corner}' for corner in transfer)}, and the largest DNL is {', '.join(f'{figure_text(dnl[corner])} LSB at {corner}' for corner in transfer)}. The specification gives the worst of each over the three corners.
+
+## Settling
+
+![Settling of the judged steps]({image('csdac6s_settle.png')})
+
+The inputs step through the codes {listed([str(code) for code in held])}, each held for {post.HOLD * 1e9:g} ns after an edge of 1 ns, and each output drives {post.LOAD / 1e3:g} kOhm and 1 pF. The curves are the nominal settle runs of the sign-off run. The settling row judges the steps {listed(judged)}, each from the start of its edge until OUTP and OUTN both stay within 0.5 LSB, {post.BAND * 1e3:g} mV, of their values at the end of the hold. The steps {below} to {below + 1} and {below + 1} to {below} are the carry, in which T{(below + 1) // weight} and every binary unit switch.
+
+The solid lines are OUTP and the dashed lines OUTN. The grey band is 0.5 LSB and the dotted line the limit of {figure_text(settling.maximum)} ns. The legend gives each step's settling time, the later of the two outputs. The slowest judged step in these runs is {origin} to {destination} at {corner}, {took * 1e9:.1f} ns.{unjudged_text(c['times'], post, 'links the carry steps to the full-scale steps')}{crossings}
+
+## Layout
+
+![csdac6s]({image('csdac6s_layout.png')})
+
+The unit array sits on top, the ten slices stand below it in two rows, T1 to T5 above and T6, T7, L2, L1 and L0 below, and the bias cell sits at the bottom. The inputs, IREF, VSS and VDD have their pads on the left, and OUTP and OUTN on the right (csdac6s design note, section "Layout").
+
+![The array by unit]({image('csdac6s_array.png')})
+
+Each segment of {c['gds']}/csdac6s_array.gds is boxed in the colour of its drain net, CASCODE_SOURCE_T1 to CASCODE_SOURCE_L2 or CASCODE_SOURCE_REFERENCE, as cusplace/check.py extracts it from the GDS. The dotted boxes are the dummies of the ring and the core dummy, which shares its pair of positions with L0 (csdac6s design note, section "The unit array").
+
+## Area
+
+{csdac6s_area_table(c['report']['areas'], counts)}
 
 The cell areas come from the sign-off report.
 """
@@ -1089,16 +1251,22 @@ def csdac9_part(arguments, scratch, stamped):
     return csdac9_text(context)
 
 
-def strdac16_part(arguments, scratch, stamped):
-    config = load_config(arguments.strdac16_config)
+def signoff_results(config_path, signoff, cells):
+    """A block's configuration, rows, results and report from its sign-off run, whose settling row needs a maximum."""
+    config = load_config(config_path)
     rows = spec_rows(config)
-    signoff = Path(arguments.strdac16_signoff)
     values = read_values(signoff / "spec/values.csv", rows)
     found = results(rows, values, read_status(signoff / "spec/table.md"))
-    report = read_report(signoff / "report.json", STRDAC16_CELLS)
+    report = read_report(signoff / "report.json", cells)
     by_name = {row.name: row for row in rows}
     if "settling" not in by_name or by_name["settling"].maximum is None:
-        raise DatasheetError(f"{arguments.strdac16_config} has no settling row with a maximum")
+        raise DatasheetError(f"{config_path} has no settling row with a maximum")
+    return {"config": config, "rows": rows, "results": found, "report": report, "rows_by_name": by_name}
+
+
+def strdac16_part(arguments, scratch, stamped):
+    signoff = Path(arguments.strdac16_signoff)
+    read = signoff_results(arguments.strdac16_config, signoff, STRDAC16_CELLS)
     curves = static_curves(signoff / "spec/dc", 0, CORNERS, strdac16_dc.read_outputs, strdac16_dc.OUT_FILE)
     sims = Path(arguments.sims)
     runs = transient_runs(sim_folder(sims, "settle", "strdac16_") / "spec/settle", strdac16_settle.FILE_NAME,
@@ -1109,14 +1277,48 @@ def strdac16_part(arguments, scratch, stamped):
     times = step_times(runs)
     plot_steps(runs, times, scratch / "strdac16_settle.png",
                f"{sim_command('settle', sims, STRDAC16_CONFIG, 'strdac16_')}, commit {where}",
-               by_name["settling"].maximum)
+               read["rows_by_name"]["settling"].maximum)
     gds = Path(arguments.gds)
     picture_top(gds / "strdac16.gds", scratch / "strdac16_layout.png", f"{gds}/strdac16.gds, commit {where}")
-    context = {"config": config, "results": found, "rows_by_name": by_name, "report": report,
-               "commit": stamped["commit"], "changed": stamped["changed"], "signoff": signoff, "sims": sims,
-               "gds": gds, "transfer": transfer, "times": times, "images": Path(arguments.images),
-               "output": Path(arguments.output), "command": stamped["command"]}
+    context = read | {"commit": stamped["commit"], "changed": stamped["changed"], "signoff": signoff, "sims": sims,
+                      "gds": gds, "transfer": transfer, "times": times, "images": Path(arguments.images),
+                      "output": Path(arguments.output), "command": stamped["command"]}
     return strdac16_text(context)
+
+
+def csdac6s_transfer(path):
+    """I(OUTP) in A at codes 0 to 63, built from the states of csdac6s's dc bench."""
+    return csdac6s_dc.transfer(csdac6s_dc.read_states(path))
+
+
+def csdac6s_part(arguments, scratch, stamped):
+    signoff = Path(arguments.csdac6s_signoff)
+    read = signoff_results(arguments.csdac6s_config, signoff, CSDAC6S_CELLS)
+    if "inl" not in read["rows_by_name"]:
+        raise DatasheetError(f"{arguments.csdac6s_config} has no inl row to give the samples of the dc runs")
+    samples = read["rows_by_name"]["inl"].samples
+    curves = static_curves(signoff / "spec/dc", samples, CORNERS, csdac6s_transfer, csdac6s_dc.STATES_FILE)
+    runs = transient_runs(signoff / "spec/settle", csdac6s_settle.FILE_NAME, csdac6s_settle.COLUMNS)
+    crossings = read_crossings(arguments.csdac6s_crossings, read["rows"])
+    output, images = Path(arguments.output), Path(arguments.images)
+    where = stamped["where"]
+    transfer = plot_static(curves, scratch / "csdac6s_transfer.png", f"dc runs of {signoff}, commit {where}")
+    times = step_times(runs, csdac6s_settle)
+    plot_steps(runs, times, scratch / "csdac6s_settle.png", f"nominal settle runs of {signoff}, commit {where}",
+               read["rows_by_name"]["settling"].maximum, CSDAC6S_STEPS)
+    picture = CROSSING_PICTURES["csdac6s"]
+    crossing_text, _ = crossing_section(crossings, read["rows"], arguments.csdac6s_crossings, scratch / picture,
+                                        os.path.relpath(images / picture, output.parent),
+                                        f"{arguments.csdac6s_crossings}, commit {where}")
+    gds = Path(arguments.gds)
+    picture_top(gds / "csdac6s.gds", scratch / "csdac6s_layout.png", f"{gds}/csdac6s.gds, commit {where}")
+    picture_array(gds / "csdac6s_array.gds", scratch / "csdac6s_array.png", f"{gds}/csdac6s_array.gds, commit {where}",
+                  CSDAC6S_ARRAY_WIDTH)
+    context = read | {"commit": stamped["commit"], "changed": stamped["changed"], "signoff": signoff, "gds": gds,
+                      "samples": samples, "transfer": transfer, "times": times, "crossings": crossings,
+                      "crossing_text": crossing_text, "crossing_path": arguments.csdac6s_crossings, "images": images,
+                      "output": output, "command": stamped["command"]}
+    return csdac6s_text(context)
 
 
 def generate(arguments):
@@ -1126,7 +1328,7 @@ def generate(arguments):
     commit, changed = stamp(output, images)
     stamped = {"commit": commit, "changed": changed, "where": f"{commit}{' with changes' if changed else ''}",
                "command": " ".join(["python3 doc/datasheet.py", *arguments.given]).strip()}
-    makers = {"csdac9": csdac9_part, "strdac16": strdac16_part}
+    makers = {"csdac9": csdac9_part, "strdac16": strdac16_part, "csdac6s": csdac6s_part}
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         written = {name: makers[name](arguments, scratch, stamped) for name in PARTS if name in chosen}
@@ -1135,9 +1337,10 @@ def generate(arguments):
         if large:
             raise DatasheetError(f"pictures over {LARGEST_IMAGE} bytes: {', '.join(large)}")
         images.mkdir(parents=True, exist_ok=True)
-        stale = images / "crossings.png"
-        if "csdac9" in written and not (scratch / "crossings.png").exists() and stale.exists():
-            stale.unlink()
+        for name, picture in CROSSING_PICTURES.items():
+            stale = images / picture
+            if name in written and not (scratch / picture).exists() and stale.exists():
+                stale.unlink()
         for picture in sorted(scratch.glob("*.png")):
             shutil.copyfile(picture, images / picture.name)
     parts = kept | written
@@ -1153,6 +1356,9 @@ def main(argv=None):
     parser.add_argument("--strdac16-config", default=str(STRDAC16_CONFIG))
     parser.add_argument("--strdac16-signoff", default=str(STRDAC16_SIGNOFF),
                         help="folder of strdac16's last signoff run")
+    parser.add_argument("--csdac6s-config", default=str(CSDAC6S_CONFIG))
+    parser.add_argument("--csdac6s-signoff", default=str(CSDAC6S_SIGNOFF), help="folder of csdac6s's last signoff run")
+    parser.add_argument("--csdac6s-crossings", default=str(CSDAC6S_CROSSINGS))
     parser.add_argument("--only", action="append", choices=PARTS,
                         help="write this block's part alone and keep the others as they stand in the output")
     parser.add_argument("--sims", default=str(SIMS), help="folder of the datasheet's signoff sim runs")

@@ -90,7 +90,7 @@ The plan asks for a check of the array as drawn. ``make check-layout`` (cusplace
 Review of the next-release plan
 -------------------------------
 
-The plan's section on strdac16, csdac6s, the gradient study and the CI budget had a review of its own, findings N1 to N4. The plan and the locked specifications of both blocks were fixed for them before either block was begun. N2 is covered by this release. N3 and N4 are covered with strdac16, whose rows signoff run judges on the whole block. N1 is covered with csdac6s, which stands on signoff/pending as csdac6s:* until it is built.
+The plan's section on strdac16, csdac6s, the gradient study and the CI budget had a review of its own, findings N1 to N4. The plan and the locked specifications of both blocks were fixed for them before either block was begun. N2 is covered by this release. N3 and N4 are covered with strdac16, whose rows signoff run judges on the whole block. N1 is covered with csdac6s, whose rows signoff run judges on the whole block.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan's section on strdac16, csdac6s, the gradient study and the CI budget ha
      - csdac6s's dc bench stepping all 64 codes took 31.4 s a run on the extracted netlist, and 240 such runs would not fit CI.
      - high
      - The dc bench of csdac6s steps eleven states and builds the 64 codes from the unit currents. Its runs can use the DC continuation of csdac9's dc bench (doc/ci-time.md, What we changed).
-     - With csdac6s, not built yet: a test that compares the eleven-state figures with one 64-code run, and the csdac6s line of doc/ci-time.md.
+     - test_eleven_states_against_all_codes in tests/test_csdac6s_bench.py runs the eleven-state dc bench and the 64-code deck (benches/csdac6s/codes.sp) through signoff sim on the extracted csdac6s at tt on two mismatch samples, and holds full scale, INL and DNL to each other within 2 %. `make signoff-csdac6s` runs it after the sign-off. The csdac6s line of doc/ci-time.md gives the time.
    * - N2
      - CI took 46 to 60 minutes on two cores before either block of the next release was added.
      - high

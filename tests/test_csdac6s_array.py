@@ -28,6 +28,19 @@ def test_units_fill_the_core_but_one_dummy(record):
     assert units["reference"] * record["design"]["lsb_current"] == pytest.approx(40e-6)
 
 
+def test_slices_keep_csdac9s_width_per_segment(design, record):
+    csdac9 = design["record"]
+    per_unit = csdac9["design"]["segments_per_unit"]
+    for count, devices in record["slices"].items():
+        for role in ("cascode", "switch"):
+            assert devices[role]["w"] / int(count) == pytest.approx(csdac9["devices"][role]["w"] / per_unit), role
+            assert devices[role]["l"] == csdac9["devices"][role]["l"]
+        for role in ("driver_n", "driver_p"):
+            assert devices[role]["w"] == pytest.approx(csdac9["devices"][role]["w"] * max(1, int(count) // per_unit))
+    assert sorted(record["slices"], key=int) == ["1", "2", "4", "8"]
+    assert record["slices"]["4"]["cascode"] == {key: csdac9["devices"]["cascode"][key] for key in ("model", "w", "l", "fingers")}
+
+
 def test_a_segment_of_another_current_is_refused(design):
     other = json.loads(json.dumps(design["record"]))
     other["design"]["segments_per_unit"] = 5
@@ -41,7 +54,7 @@ def test_a_segment_of_another_current_is_refused(design):
     ('{"design": {}, "devices": {}}', "gives no units"),
     ('{"design": {"units": {"T1": 0}, "rows": 8, "columns": 10}, "devices": {}}', "unit T1 must have"),
     ('{"design": {"units": {"T1": 8}, "rows": 8, "columns": 10}, "devices": {"source_segment": {"w": 1}}}',
-     "needs a model"),
+     "source_segment needs a model"),
 ])
 def test_missing_or_garbled_sizing_is_refused(tmp_path, content, message):
     path = tmp_path / "sizing.json"

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import shutil
 from pathlib import Path
 
@@ -409,7 +410,7 @@ def test_strdac16_missing_or_garbled_input_fails_and_keeps_the_output(strdac16, 
 
 @pytest.mark.parametrize("text, message", [
     ("A line before the first part.\n\n# csdac9 datasheet\n", "does not start with the title of a part"),
-    ("# csdac6s datasheet\n", "part csdac6s that the datasheet does not write once"),
+    ("# csdac12 datasheet\n", "part csdac12 that the datasheet does not write once"),
     ("# csdac9 datasheet\n\n# csdac9 datasheet\n", "part csdac9 that the datasheet does not write once"),
 ])
 def test_datasheet_whose_parts_cannot_be_told_apart_fails(tmp_path, text, message):
@@ -471,3 +472,295 @@ def test_largest_goes_by_magnitude_in_both_orders(low, high):
     expected = max(abs(point) for point in low + high)
     assert datasheet.largest({"low": low, "high": high}) == expected
     assert datasheet.largest({"low": high, "high": low}) == expected
+
+
+# CSDAC6S
+
+CSDAC6S = CASES / "csdac6s"
+CSDAC6S_CONFIG = ROOT / "signoff/csdac6s.toml"
+# Gain of each corner's LSB, scale of its unit errors, which grows with the sample, and time constant of its
+# outputs in s, which a step down takes 1.25 times as long
+CORNER_LSB = {"tt": 1.0, "ss_hot": 0.97, "ff_cold": 1.02}
+CORNER_ERRORS = {"tt": 1.0, "ss_hot": 0.8, "ff_cold": 1.3}
+CORNER_TAU = {"tt": 10e-9, "ss_hot": 16e-9, "ff_cold": 7e-9}
+BINARY_ERRORS = (0.002, -0.001, 0.003)
+UNARY_ERRORS = (0.001, -0.002, 0.0, 0.003, -0.001, 0.002, -0.003)
+LEAKAGE = 1e-11
+SAMPLES = 40
+HIGH = 3.3
+
+
+def synthetic_states(corner, sample):
+    """I(OUTP) in A of the eleven states of csdac6s's dc bench, with units a few parts in a thousand off, their
+    errors turned by one unary unit a sample."""
+    lsb, scale = 2.5e-6 * CORNER_LSB[corner], CORNER_ERRORS[corner] * (1 + sample / 40)
+    states = [LEAKAGE] + [LEAKAGE + lsb * 2 ** bit * (1 + scale * error) for bit, error in enumerate(BINARY_ERRORS)]
+    total = LEAKAGE
+    for error in UNARY_ERRORS[sample % 7:] + UNARY_ERRORS[:sample % 7]:
+        total += 8 * lsb * (1 + scale * error)
+        states.append(total)
+    return states
+
+
+def write_states(path, states):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f" {state:.10e} {current:.10e}\n" for state, current in enumerate(states)]
+    path.write_text(" state outp\n" + "".join(lines))
+
+
+def code_inputs(code):
+    """T1 to T7 and L0 to L2 in V at code."""
+    unary, binary = divmod(code, 8)
+    return [HIGH if unit < unary else 0.0 for unit in range(7)] + [HIGH if code >> bit & 1 else 0.0 for bit in range(3)]
+
+
+def synthetic_settle(tau):
+    """Rows of csdac6s's settle bench, each output moving to its code's level with time constant tau from the start
+    of each edge, and 1.25 tau on a step down."""
+    post = datasheet.csdac6s_settle
+    starts = [post.step_start(step) for step in post.STEPS]
+    code = post.STEPS[0][0]
+    outp, outn = code * post.LSB, (63 - code) * post.LSB
+    rows = []
+    for nanosecond in range(round((starts[-1] + post.HOLD) * 1e9) + 1):
+        time = nanosecond * 1e-9
+        passed = [step for step, start in zip(post.STEPS, starts) if start < time - 1e-15]
+        if passed:
+            origin, code = passed[-1]
+            decay = math.exp(-1e-9 / (tau * (1.25 if code < origin else 1.0)))
+            outp = code * post.LSB + (outp - code * post.LSB) * decay
+            outn = (63 - code) * post.LSB + (outn - (63 - code) * post.LSB) * decay
+        rows.append([time, outp, outn, *code_inputs(code)])
+    return rows
+
+
+def write_settle(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    header = " ".join(datasheet.csdac6s_settle.COLUMNS)
+    path.write_text(f" {header}\n" + "".join(" " + " ".join(f"{word:.10e}" for word in row) + "\n" for row in rows))
+
+
+@pytest.fixture
+def csdac6s(tmp_path):
+    """A small written csdac6s sign-off run with synthetic nominal dc and settle runs, for a test to damage."""
+    signoff = tmp_path / "csdac6s_signoff"
+    shutil.copytree(CSDAC6S, signoff)
+    for corner in datasheet.CORNERS:
+        for sample in range(1, SAMPLES + 1):
+            write_states(signoff / f"spec/dc/{corner}_sample_{sample}" / datasheet.csdac6s_dc.STATES_FILE,
+                         synthetic_states(corner, sample))
+        write_settle(signoff / "spec/settle" / corner / datasheet.csdac6s_settle.FILE_NAME,
+                     synthetic_settle(CORNER_TAU[corner]))
+    output = tmp_path / "out/datasheet.md"
+    output.parent.mkdir()
+    shutil.copyfile(CASES / "three_parts.md", output)
+    return {"signoff": signoff, "crossings": tmp_path / "no_crossings.csv", "output": output,
+            "images": tmp_path / "out/img"}
+
+
+def run_csdac6s(folders):
+    return datasheet.main(["--only", "csdac6s", "--csdac6s-config", str(CSDAC6S_CONFIG),
+                           "--csdac6s-signoff", str(folders["signoff"]), "--csdac6s-crossings",
+                           str(folders["crossings"]), "--gds", str(ROOT / "build/gds"), "--output",
+                           str(folders["output"]), "--images", str(folders["images"])])
+
+
+def csdac6s_part(folders):
+    return datasheet.split_parts(folders["output"].read_text(), "datasheet.md")["csdac6s"]
+
+
+def csdac6s_rows():
+    return datasheet.spec_rows(datasheet.load_config(CSDAC6S_CONFIG))
+
+
+def test_csdac6s_part_replaces_its_own_and_keeps_the_others_byte_for_byte(csdac6s):
+    before = (CASES / "three_parts.md").read_text()
+    assert run_csdac6s(csdac6s) == 0
+    after = csdac6s["output"].read_text()
+    kept = before[:before.index("# csdac6s datasheet")]
+    assert after.startswith(kept)
+    text = csdac6s_part(csdac6s)
+    assert "as an earlier run left it" not in text
+    assert f"sign-off run in {csdac6s['signoff']}" in text and "signoff 1.6c, verdict PASS" in text
+    assert "| full_scale | at least 149.625 and at most 165.375 | uA | 152.8 | ss_hot | 1 | 40.3 | met |" in text
+    assert "| dnl | at most 0.25 | LSB | 0.09405 | ff_cold | 40 | 62.4 | met |" in text
+    assert "| settling | at most 200 | ns | 96.73 | ss_hot | no mismatch | 51.6 | met |" in text
+    assert "| csdac6s_array | the 79 segments of the units and the reference, the core dummy and the ring of " \
+           "dummies | 27494 |" in text
+    assert "| csdac6s | the array, the ten slices and the bias cell | 61210 |" in text
+    assert "The slowest judged step in these runs is 63 to 0 at ss_hot, 96.7 ns." in text
+    assert "The step from 31 to 0 only links the carry steps to the full-scale steps" in text
+    assert "The largest INL in these runs is 0.0789 LSB at tt, 0.06312 LSB at ss_hot, 0.1026 LSB at ff_cold" in text
+    assert "The band spans the 40 mismatch samples" in text
+    assert "## Crossings" not in text
+    assert text.count("were not run for this datasheet") == 1
+    for name in ("csdac6s_transfer.png", "csdac6s_settle.png", "csdac6s_layout.png", "csdac6s_array.png"):
+        assert f"img/{name}" in text
+        assert 0 < (csdac6s["images"] / name).stat().st_size < datasheet.LARGEST_IMAGE
+    assert not (csdac6s["images"] / "csdac6s_crossings.png").exists()
+
+
+def test_csdac6s_part_follows_the_two_others(csdac6s):
+    shutil.copyfile(CASES / "two_parts.md", csdac6s["output"])
+    assert run_csdac6s(csdac6s) == 0
+    before = (CASES / "two_parts.md").read_text()
+    after = csdac6s["output"].read_text()
+    assert after.startswith(before + "\n# csdac6s datasheet\n")
+    assert list(datasheet.split_parts(after, "datasheet.md")) == ["csdac9", "strdac16", "csdac6s"]
+
+
+def test_csdac6s_worst_values_in_both_orders_of_the_report(tmp_path):
+    shutil.copytree(CSDAC6S, tmp_path / "backward")
+    path = tmp_path / "backward/spec/values.csv"
+    header, *lines = path.read_text().splitlines(keepends=True)
+    path.write_text(header + "".join(reversed(lines)))
+    read = [datasheet.signoff_results(CSDAC6S_CONFIG, folder, datasheet.CSDAC6S_CELLS)
+            for folder in (CSDAC6S, tmp_path / "backward")]
+    tables = [datasheet.spec_table(found["results"]) for found in read]
+    assert tables[0] == tables[1]
+    assert "| full_scale | at least 149.625 and at most 165.375 | uA | 152.8 | ss_hot | 1 |" in tables[0]
+    assert "| inl | at most 0.25 | LSB | 0.1026 | ff_cold | 38 |" in tables[0]
+
+
+def test_csdac6s_crossings_give_their_section_and_picture_until_a_run_without_them(csdac6s):
+    csdac6s["crossings"] = CASES / "csdac6s_crossings_values.csv"
+    assert run_csdac6s(csdac6s) == 0
+    text = csdac6s_part(csdac6s)
+    assert "were not run" not in text and text.count("## Crossings") == 1
+    assert "| full_scale | at least 149.625 and at most 165.375 | uA | ss_hot_passives_low | 152.3 | 34.0 |" in text
+    assert "| inl | at most 0.25 | LSB | sf_hot | 0.041 | 83.6 |" in text
+    assert "| dnl | at most 0.25 | LSB | fs_hot | 0.052 | 79.2 |" in text
+    assert 0 < (csdac6s["images"] / "csdac6s_crossings.png").stat().st_size < datasheet.LARGEST_IMAGE
+    csdac6s["crossings"] = csdac6s["signoff"] / "no_crossings.csv"
+    assert run_csdac6s(csdac6s) == 0
+    assert "## Crossings" not in csdac6s_part(csdac6s)
+    assert not (csdac6s["images"] / "csdac6s_crossings.png").exists()
+
+
+def test_csdac6s_crossings_in_both_orders(tmp_path):
+    header, *lines = (CASES / "csdac6s_crossings_values.csv").read_text().splitlines(keepends=True)
+    path = tmp_path / "reversed.csv"
+    path.write_text(header + "".join(reversed(lines)))
+    forward = datasheet.read_crossings(CASES / "csdac6s_crossings_values.csv", csdac6s_rows())
+    backward = datasheet.read_crossings(path, csdac6s_rows())
+    table = datasheet.crossing_table(forward, csdac6s_rows())
+    assert datasheet.crossing_table(backward, csdac6s_rows()) == table
+    assert "ss_hot_passives_low" in table
+
+
+def garble_report(folders):
+    path = folders["signoff"] / "report.json"
+    path.write_text(path.read_text()[:-20])
+
+
+def drop_area(folders):
+    path = folders["signoff"] / "report.json"
+    path.write_text(path.read_text().replace('"csdac6s_array.area_um2"', '"csdac6s_array.width_um"'))
+
+
+def garble_states(folders):
+    path = folders["signoff"] / "spec/dc/ss_hot_sample_3" / datasheet.csdac6s_dc.STATES_FILE
+    path.write_text(path.read_text().replace("e-06", "e-O6", 1))
+
+
+def shorten_states(folders):
+    path = folders["signoff"] / "spec/dc/tt_sample_40" / datasheet.csdac6s_dc.STATES_FILE
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+
+
+def unordered_inputs(folders):
+    rows = synthetic_settle(CORNER_TAU["tt"])
+    for row in rows:
+        row[3], row[9] = row[9], row[3]
+    write_settle(folders["signoff"] / "spec/settle/tt" / datasheet.csdac6s_settle.FILE_NAME, rows)
+
+
+def cut_settle_run(folders):
+    rows = [row for row in synthetic_settle(CORNER_TAU["ff_cold"]) if row[0] < 1.9e-6]
+    write_settle(folders["signoff"] / "spec/settle/ff_cold" / datasheet.csdac6s_settle.FILE_NAME, rows)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folders: (folders["signoff"] / "report.json").unlink(), "report.json is missing"),
+    (garble_report, "report.json can't be read"),
+    (drop_area, "holds no area of csdac6s_array"),
+    (lambda folders: (folders["signoff"] / "spec/values.csv").unlink(), "values.csv is missing"),
+    (lambda folders: (folders["signoff"] / "spec/table.md").write_text(""), "table.md holds no rows"),
+    (lambda folders: shutil.rmtree(folders["signoff"] / "spec/dc/ff_cold_sample_7"), "holds no run ff_cold_sample_7"),
+    (garble_states, "is not 2 numbers"),
+    (shorten_states, "holds 10 codes, not 11"),
+    (lambda folders: shutil.rmtree(folders["signoff"] / "spec/settle"), "holds no run tt"),
+    (unordered_inputs, "are not in thermometer order"),
+    (cut_settle_run, "not over the schedule from 20 ns to 2020 ns"),
+])
+def test_csdac6s_missing_or_garbled_input_fails_and_keeps_the_output(csdac6s, capsys, damage, message):
+    damage(csdac6s)
+    assert run_csdac6s(csdac6s) == 1
+    assert message in capsys.readouterr().err
+    assert csdac6s["output"].read_text() == (CASES / "three_parts.md").read_text()
+    assert not csdac6s["images"].exists()
+
+
+def test_csdac6s_transfer_draws_the_post_script_figures(tmp_path):
+    curves = {corner: [datasheet.csdac6s_dc.transfer(synthetic_states(corner, sample))
+                       for sample in range(1, SAMPLES + 1)] for corner in datasheet.CORNERS}
+    drawn = datasheet.plot_static(curves, tmp_path / "transfer.png", "test")
+    for corner in datasheet.CORNERS:
+        figures = [datasheet.csdac6s_dc.figures(sample) for sample in curves[corner]]
+        for name in ("inl_lsb", "dnl_lsb", "full_scale_ua"):
+            drawn_name = "transfer_ua" if name == "full_scale_ua" else name
+            largest = max(figure[name] for figure in figures)
+            assert datasheet.largest(drawn[corner][drawn_name]) == pytest.approx(largest, rel=1e-9)
+    assert (tmp_path / "transfer.png").stat().st_size < datasheet.LARGEST_IMAGE
+
+
+def test_csdac6s_settling_plot_gives_the_post_script_times(tmp_path):
+    runs = {corner: synthetic_settle(CORNER_TAU[corner]) for corner in datasheet.CORNERS}
+    times = datasheet.step_times(runs, datasheet.csdac6s_settle)
+    drawn = datasheet.plot_steps(runs, times, tmp_path / "settle.png", "test", 200.0, datasheet.CSDAC6S_STEPS)
+    values = datasheet.read_values(CSDAC6S / "spec/values.csv", csdac6s_rows())["settling"]
+    for value in values:
+        judged = max(drawn[value.corner][step]["settle_ns"] for step in datasheet.csdac6s_settle.JUDGED)
+        assert judged == pytest.approx(value.value, rel=1e-5)
+    # A step of n LSB settles to 0.5 LSB in tau ln 2n, and a step down takes 1.25 tau.
+    assert times["tt"][(0, 63)] == pytest.approx(10e-9 * math.log(126), rel=1e-2)
+    assert times["tt"][(63, 0)] == pytest.approx(12.5e-9 * math.log(126), rel=1e-2)
+    final = drawn["ss_hot"][(0, 63)]
+    assert final["OUTP"]["error_lsb"][-1] == pytest.approx(0, abs=0.05)
+    assert final["OUTN"]["volts"][0] == pytest.approx(63 * datasheet.csdac6s_settle.LSB, rel=1e-6)
+    assert 0 < (tmp_path / "settle.png").stat().st_size < datasheet.LARGEST_IMAGE
+
+
+@pytest.mark.parametrize("corners", [["tt", "ss_hot", "ff_cold"], ["ff_cold", "ss_hot", "tt"]])
+@pytest.mark.parametrize("judged", [datasheet.csdac6s_settle.JUDGED, datasheet.csdac6s_settle.JUDGED[::-1]])
+def test_csdac6s_slowest_step_in_both_orders(corners, judged):
+    times = {corner: {step: CORNER_TAU[corner] * (1.25 if step[1] < step[0] else 1.0) * math.log(2 * abs(
+        step[1] - step[0])) for step in judged} for corner in corners}
+    corner, step, took = datasheet.slowest(times, judged)
+    assert (corner, step) == ("ss_hot", (63, 0)) and took == pytest.approx(20e-9 * math.log(126))
+
+
+@pytest.mark.parametrize("name, label", [
+    ("CASCODE_SOURCE_T1", "T1"),
+    ("CASCODE_SOURCE_T7", "T7"),
+    ("CASCODE_SOURCE_L0", "L0"),
+    ("CASCODE_SOURCE_L2", "L2"),
+    ("CASCODE_SOURCE_REFERENCE", "R"),
+    ("CASCODE_SOURCE3", "3"),
+    ("CASCODE_SOURCE8", "8"),
+])
+def test_unit_labels_of_both_arrays(name, label):
+    assert datasheet.unit_label(name) == label
+
+
+def test_drain_net_without_unit_fails():
+    with pytest.raises(datasheet.DatasheetError, match="names no unit"):
+        datasheet.unit_label("CASCODE_SOURCE_X")
+
+
+def test_csdac6s_array_picture_boxes_every_unit(tmp_path):
+    drawn = datasheet.picture_array(ROOT / "build/gds/csdac6s_array.gds", tmp_path / "array.png", "test",
+                                    datasheet.CSDAC6S_ARRAY_WIDTH)
+    counts = {label: len(places) for label, places in drawn.items()}
+    assert counts == {**{f"T{unit}": 8 for unit in range(1, 8)}, "L0": 1, "L1": 2, "L2": 4, "R": 16}
+    assert 0 < (tmp_path / "array.png").stat().st_size < datasheet.LARGEST_IMAGE

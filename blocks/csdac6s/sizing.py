@@ -15,6 +15,9 @@ UNARY_SEGMENTS = 8
 BINARY = 3
 ROWS = 8
 COLUMNS = 10
+SLICE_ROLES = ("cascode", "switch", "driver_n", "driver_p")
+PROPORTIONAL = ("cascode", "switch")
+BIAS_ROLES = ("reference_cascode", "bias_diode", "bias_triode", "bias_source", "bias_mirror")
 
 
 class SizingError(ValueError):
@@ -39,6 +42,27 @@ def segment(csdac9):
                                                         "cell": "csdac6s_array"}
 
 
+def slice_devices(csdac9, segments):
+    """csdac9's slice devices scaled from its unit to a unit of segments.
+
+    Cascode and switches keep csdac9's width per segment, so every segment sees the same source-drain voltage.
+    The drivers keep csdac9's size down to a unit of csdac9's count and grow with the load above it.
+    """
+    per_unit = csdac9["design"]["segments_per_unit"]
+    copies = max(1, segments // per_unit)
+    devices = {}
+    for role in SLICE_ROLES:
+        device = csdac9["devices"][role]
+        factor = segments / per_unit if role in PROPORTIONAL else copies
+        devices[role] = {"model": device["model"], "w": round(device["w"] * factor, 3), "l": device["l"],
+                         "fingers": device["fingers"] * copies}
+    # Below csdac9's unit each switch takes one finger a segment. One finger of 3.27 um, in the kit's bin for
+    # 3 um to 7 um at L 0.5 um, put 64 nA of impact ionisation into the 2-LSB unit at 0.5 V at ff_cold, 1.3 %.
+    if segments < per_unit:
+        devices["switch"]["fingers"] = csdac9["devices"]["switch"]["fingers"] * segments
+    return devices
+
+
 def size(csdac9):
     counts = units()
     total = sum(counts.values())
@@ -46,9 +70,17 @@ def size(csdac9):
         raise SizingError(f"{total} segments do not fit in {ROWS} by {COLUMNS} positions")
     source = segment(csdac9)
     source["count"] = total
+    copies = csdac9["design"]["reference_copies"]
+    if counts["reference"] != copies * csdac9["design"]["segments_per_unit"]:
+        raise SizingError(f"csdac9_bias takes {copies} reference cascodes of {csdac9['design']['segments_per_unit']} "
+                          f"segments each, not a reference of {counts['reference']}")
+    slices = {str(count): slice_devices(csdac9, count)
+              for count in sorted({count for name, count in counts.items() if name != "reference"})}
     return {"design": {"lsb_current": LSB_CURRENT, "reference_current": REFERENCE_CURRENT, "rows": ROWS,
-                       "columns": COLUMNS, "units": counts, "core_dummies": ROWS * COLUMNS - total},
-            "devices": {"source_segment": source}}
+                       "columns": COLUMNS, "units": counts, "core_dummies": ROWS * COLUMNS - total,
+                       "reference_copies": copies},
+            "devices": {"source_segment": source} | {role: dict(csdac9["devices"][role]) for role in BIAS_ROLES},
+            "slices": slices}
 
 
 def read_sizing(path=SIZING):
@@ -74,10 +106,20 @@ def read_sizing(path=SIZING):
         value = design.get(key)
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
             raise SizingError(f"{path}: {key} must be a whole number of at least 1, got {value!r}")
-    source = devices.get("source_segment")
-    if not isinstance(source, dict) or not all(key in source for key in ("model", "w", "l", "fingers")):
-        raise SizingError(f"{path}: the source segment needs a model, w, l and fingers")
+    for role in ("source_segment", *BIAS_ROLES):
+        if not is_device(devices.get(role)):
+            raise SizingError(f"{path}: the device {role} needs a model, w, l and fingers")
+    slices = sizing.get("slices")
+    for count in sorted({count for name, count in counts.items() if name != "reference"}):
+        found = slices.get(str(count)) if isinstance(slices, dict) else None
+        missing = [role for role in SLICE_ROLES if not is_device((found or {}).get(role))]
+        if missing:
+            raise SizingError(f"{path}: the slice of {count} segments has no {', '.join(missing)}")
     return sizing
+
+
+def is_device(device):
+    return isinstance(device, dict) and all(key in device for key in ("model", "w", "l", "fingers"))
 
 
 def table(record):
@@ -89,6 +131,11 @@ def table(record):
     lines.append("")
     lines.append(f"{design['rows']} by {design['columns']} positions, {design['core_dummies']} core dummy, segment "
                  f"{source['model']} W {source['w']:g} um L {source['l']:g} um, {source['fingers']} fingers")
+    lines += ["", "Slices by segment count (csdac9's slice scaled, bias csdac9_bias unchanged)", "",
+              "| Segments | " + " | ".join(SLICE_ROLES) + " |", "|---|" + "---|" * len(SLICE_ROLES)]
+    for count, devices in sorted(record["slices"].items(), key=lambda item: int(item[0])):
+        cells = [f"{devices[role]['w']:g}/{devices[role]['l']:g} um, {devices[role]['fingers']} f" for role in SLICE_ROLES]
+        lines.append(f"| {count} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

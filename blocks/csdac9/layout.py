@@ -32,8 +32,9 @@ def seg_cell(sizing, layout=None):
     return canvas
 
 
-def slice_cell(sizing, layout=None):
-    devices = sizing["devices"]
+def slice_cell(sizing, layout=None, name="csdac9_slice", devices=None):
+    """The slice of a unit, with csdac9's devices or those that devices gives for each role."""
+    devices = devices or sizing["devices"]
     p_parts = [
         Part("m2", devices["cascode"], {"d": "CASCODE_DRAIN", "g": "VBC", "s": "CASCODE_SOURCE", "b": "VDD"}),
         Part("m3", devices["switch"], {"d": "OUTP", "g": "SWITCH_GATE_P", "s": "CASCODE_DRAIN", "b": "VDD"}),
@@ -45,8 +46,7 @@ def slice_cell(sizing, layout=None):
         Part("mn1", devices["driver_n"], {"d": "SWITCH_GATE_P", "g": "D", "s": "VSS", "b": "VSS"}),
         Part("mn2", devices["driver_n"], {"d": "SWITCH_GATE_N", "g": "SWITCH_GATE_P", "s": "VSS", "b": "VSS"}),
     ]
-    return two_row_cell("csdac9_slice", p_parts, n_parts, ["VBC", "CASCODE_SOURCE", "D", "OUTP", "OUTN"], TECH,
-                        layout)
+    return two_row_cell(name, p_parts, n_parts, ["VBC", "CASCODE_SOURCE", "D", "OUTP", "OUTN"], TECH, layout)
 
 
 def bias_cell(sizing, layout=None):
@@ -95,6 +95,23 @@ BIAS_GAP = 10000
 MARGIN = 8000
 
 
+def track_y(cell, net):
+    return box_nm([pin.box for pin in cell.pins if pin.net == net][0]).center().y
+
+
+def aligned(y, cell, net, reference):
+    """The lowest y at or above y that puts the cell's track of net on the grid row of reference."""
+    return y + (reference - (y + track_y(cell, net))) % TECH.channel_pitch()
+
+
+def edge_pad(net, x, y, reference):
+    """A met2 pad at the edge of the top cell, centred on x and on the grid row at or below y."""
+    pitch = TECH.channel_pitch()
+    half = TECH.via_pad("met2") // 2
+    y = y - (y - reference) % pitch
+    return (net, "met2", db.Box(x - 2 * half, y - half, x + 2 * half, y + half))
+
+
 def top_cell(sizing):
     canvas = Canvas("csdac9", TECH)
     sources = array_cell(sizing, canvas.layout)
@@ -102,13 +119,6 @@ def top_cell(sizing):
     bias = bias_cell(sizing, canvas.layout)
     units = sizing["design"]["units"]
     pitch = TECH.channel_pitch()
-
-    def track_y(cell, net):
-        return box_nm([pin.box for pin in cell.pins if pin.net == net][0]).center().y
-
-    def aligned(y, cell, net, reference):
-        """The lowest y at or above y that puts the cell's track of net on the grid row of reference."""
-        return y + (reference - (y + track_y(cell, net))) % pitch
 
     # PLACES
     # The bias sits at the bottom, the slices in two rows of four above it and the array on top.
@@ -142,11 +152,9 @@ def top_cell(sizing):
     for instance in instances:
         extent += instance.canvas.top.bbox().moved(db.Vector(instance.x, instance.y))
     left, right = extent.left - MARGIN // 2, extent.right + MARGIN // 2
-    half = TECH.via_pad("met2") // 2
 
     def pad(net, x, y):
-        y = y - (y - reference) % pitch
-        return (net, "met2", db.Box(x - 2 * half, y - half, x + 2 * half, y + half))
+        return edge_pad(net, x, y, reference)
 
     slice_rows = sorted({instance.y for instance in instances[1:-1]}, reverse=True)
     ports = []

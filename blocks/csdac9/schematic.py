@@ -30,10 +30,12 @@ def segment(sizing):
     return cell
 
 
-def slice_cell(sizing):
-    cell = Subcircuit("csdac9_slice", PORTS["csdac9_slice"])
-    switch, pull_down, pull_up = (_size(sizing, role) for role in ("switch", "driver_n", "driver_p"))
-    _mos(cell, "M2", _size(sizing, "cascode"), "CASCODE_DRAIN", "VBC", "CASCODE_SOURCE", "VDD")
+def slice_cell(sizing, name="csdac9_slice", devices=None):
+    """The slice of a unit, with csdac9's devices or those that devices gives for each role."""
+    record = {"devices": devices} if devices else sizing
+    cell = Subcircuit(name, PORTS["csdac9_slice"])
+    switch, pull_down, pull_up = (_size(record, role) for role in ("switch", "driver_n", "driver_p"))
+    _mos(cell, "M2", _size(record, "cascode"), "CASCODE_DRAIN", "VBC", "CASCODE_SOURCE", "VDD")
     _mos(cell, "M3", switch, "OUTP", "SWITCH_GATE_P", "CASCODE_DRAIN", "VDD")
     _mos(cell, "M4", switch, "OUTN", "SWITCH_GATE_N", "CASCODE_DRAIN", "VDD")
     # D high turns M3 on: the first inverter drives M3, the second M4 from the first.

@@ -1,6 +1,33 @@
 # csdac6s
 
-csdac6s is a 6-bit segmented current-steering DAC. The three MSBs drive seven unary units of 8 LSB and the three LSBs drive binary units of 1, 2 and 4 LSB, where the LSB is one source segment of csdac9 (2.5 uA), so the full scale is 157.5 uA. Its specification is the locked signoff/csdac6s.limits.toml. So far we have built its unit array, csdac6s_array. The cascodes, switches, drivers, bias, decoder and benches follow with the top cell, and until then the rows of the specification stand open on signoff/pending.
+csdac6s is a 6-bit segmented current-steering DAC. The three MSBs drive seven unary units of 8 LSB and the three LSBs drive binary units of 1, 2 and 4 LSB. The LSB is one source segment of csdac9 (2.5 uA), so the full scale is 157.5 uA. Each unit is csdac9's slice scaled with its segment count, and the bias is csdac9_bias unchanged. Its specification is the locked signoff/csdac6s.limits.toml.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.3 V +/- 10 % |
+| VSS | supply | ground, substrate |
+| IREF | input | 40 uA sunk from the pin |
+| T1 to T7 | input | unary MSB units, thermometer order, 3.3 V CMOS levels, high steers the unit into OUTP |
+| L0 to L2 | input | binary LSB units of 1, 2 and 4 LSB |
+| OUTP, OUTN | output | complementary current outputs, compliance 0.5 V to 2.5 V |
+
+rtl/seg_decoder.v turns a 6-bit binary code into T1 to T7 and L0 to L2. `make decoder` runs its Icarus testbench over all 64 codes and checks the trace in Python (blocks/csdac6s/decoder.py), which `make test` includes.
+
+## The circuit
+
+Every unit is the circuit of a csdac9 unit: its source segments in the array, a cascode M2 on VBC, two steering switches M3 and M4 and two inverters that drive them. blocks/csdac6s/sizing.py scales csdac9's slice to each segment count.
+
+- The cascode and the switches keep csdac9's width per segment, so every segment sees the same source-drain voltages as in csdac9 and the same compliance.
+- The drivers keep csdac9's size down to csdac9's unit of four segments and double for the units of eight, whose switches are twice as wide.
+- Below csdac9's unit each switch takes one finger a segment. A single finger of 3.27 um for the 2-LSB unit lies in the kit's model bin for 3 um to 7 um at L 0.5 um, and at ff_cold its impact ionisation put 64 nA into the output at 0.5 V, a compliance of 1.35 % on the schematic. Two fingers of 1.635 um brought it to 0.095 %.
+- The reference is sixteen segments fed by IREF through csdac9_bias, whose four reference cascodes match a unit of four segments each.
+
+| Unit segments | Cascode W/L | Switch W/L | Driver nfet W/L | Driver pfet W/L |
+|---|---|---|---|---|
+| 1 (L0) | 10/1 um, 5 fingers | 1.635/0.5 um, 1 finger | 1/0.5 um | 0.42/4 um |
+| 2 (L1) | 20/1 um, 5 fingers | 3.27/0.5 um, 2 fingers | 1/0.5 um | 0.42/4 um |
+| 4 (L2) | 40/1 um, 5 fingers | 6.54/0.5 um, 1 finger | 1/0.5 um | 0.42/4 um |
+| 8 (T1 to T7) | 80/1 um, 10 fingers | 13.08/0.5 um, 2 fingers | 2/0.5 um, 2 fingers | 0.84/4 um, 2 fingers |
 
 ## The unit array
 
@@ -39,7 +66,7 @@ The placement from `make csdac6s`, top row first, with the ring and the core dum
 
 A request that can't be placed this way is refused with its reason. A core without a centre position takes one unit of odd count, a core with one takes two, the larger on the centre, and the odd unit that shares a pair needs a core dummy left over.
 
-## Figures
+## Figures of the array
 
 From `make csdac6s` (blocks/csdac6s/layout.py) and `make check-layout-csdac6s`, both on 9866b1a.
 
@@ -58,8 +85,55 @@ From `make csdac6s` (blocks/csdac6s/layout.py) and `make check-layout-csdac6s`, 
 
 csdac9's array has 82.9 % of its active core in gate area and 49.5 % with its ring. The larger core of csdac6s leaves a smaller share to the ring.
 
-## Sign-off of the array
+## Layout
 
-`signoff run signoff/csdac6s.toml` runs DRC, LVS and extraction with wire resistance (parasitics = "rc") on csdac6s_array, since its supply straps carry the whole 197.5 uA of the units and the reference. The spec rows have no bench yet and stay open on signoff/pending as "not built yet: the csdac6s top cell".
+blocks/csdac6s/layout.py draws the whole block from the sizing. The bias sits at the bottom, the slices stand in two rows above it, and the array is on top. The upper row holds T1 to T5 and the lower one T6, T7, L2, L1 and L0. The inputs are met2 pads on the left edge beside the slice rows, with IREF, VSS and VDD, and OUTP and OUTN leave on the right. The router of cusplace joins the 27 nets. The cell is 273.54 x 284.55 um (77836 um2), extracted with wire resistance (parasitics = "rc") like csdac9.
 
-The layout check (`make check-layout-csdac6s`) reads the array from the GDS alone. Every unit of even count must be centred within 0.05 um, the odd unit's offset is printed as a figure, and the odd unit with the core dummies must be centred within 0.05 um. The dummy ring and both guard rings are judged as in csdac9's array. The planted fault msb_segment_moved (tests/faults) swaps the lowest segment of T1 with a side neighbour of another unit, which moves T1 by +1.700 um and the reference by -0.850 um in x, and the check must fail on it.
+## Benches
+
+The benches are in benches/csdac6s and run through signoff on the extracted block with wire resistance. Each holds the outputs or loads them as the row asks, and feeds IREF from an ideal 40 uA sink in the deck.
+
+- dc holds OUTP and OUTN at 1.5 V and steps eleven states as a DC continuation in steps of 1 s, as csdac9's dc bench does (CI time, "DC continuation"). It starts with T1 to T7 on and takes them off one at a time, then sends L2, L1 and L0 alone into OUTP, and ends with every unit off. With both outputs held, a unit's current does not depend on the others, so dc_post.py builds the 64 codes from the eleven states and prints full scale, endpoint INL and DNL over the 64 codes and the ten unit currents (design review N1).
+- codes.sp steps all 64 codes in one run. signoff/csdac6s_codes.toml names it, and no row judges it.
+- compliance sends each unit alone into OUTP and then into OUTN, the others into the other output at 1.5 V, and sweeps the output under test from 0.5 V to 2.5 V, twenty segments in all. The figure is the largest change of a unit's current over its sweep, in % of that current.
+- settle loads each output with 10 kOhm and 1 pF and steps the codes 31 to 32, 32 to 31, 31 to 0, 0 to 63 and 63 to 0, each held 0.4 us, about five times the slowest settling. The step from 31 to 0 only links the carry to the full-scale steps, and no row judges it. The figure is the time from the start of the 1 ns input edge until both outputs stay within 0.5 LSB (12.5 mV) of their value at the end of the hold.
+
+The eleven states stand for the 64 codes. tests/test_csdac6s_bench.py runs dc and codes at tt on two mismatch samples of the extracted block and holds full scale, INL and DNL to each other within 2 %, and `make signoff-csdac6s` runs it after the sign-off. On the schematic the two agree to five digits, for example an INL of 0.0532998 and 0.0533003 LSB at sample 1.
+
+The settle bench first held each code 1.1 us, as csdac9's does, and took 139 s a run on the extracted block. With holds of 0.4 us a run takes about 51 s. On the same extracted block at tt, the deck with 1.1 us holds gave 81.457 ns and the one with 0.4 us holds 81.470 ns.
+
+## Results after extraction
+
+From `signoff run signoff/csdac6s.toml` on the working tree that became the commit adding the whole block, run on six cores, with 40 samples at each corner for full scale, INL and DNL.
+
+| Row | Limit | tt | ss_hot | ff_cold | Worst | Margin |
+|---|---|---|---|---|---|---|
+| full_scale | 149.625 to 165.375 uA | 156.85 to 158.20 | 156.93 to 158.09 | 156.79 to 158.33 | 156.79 uA at ff_cold sample 10 (least), 158.33 uA at ff_cold sample 25 (greatest) | 4.8 % above 149.625, 4.3 % under 165.375 |
+| inl | at most 0.25 LSB | 0.1169, sample 26 | 0.09987, sample 26 | 0.1334, sample 26 | 0.1334 LSB at ff_cold sample 26 | 47 % |
+| dnl | at most 0.25 LSB | 0.1138, sample 21 | 0.09643, sample 21 | 0.1309, sample 21 | 0.1309 LSB at ff_cold sample 21 | 48 % |
+| compliance | at most 1 % | 0.1248 | 0.2091 | 0.1024 | 0.2091 % at ss_hot | 79 % |
+| settling | at most 200 ns | 81.47 | 90.38 | 75 | 90.38 ns at ss_hot | 55 % |
+
+- Full scale moves only with the mismatch of the units against the reference, which all corners share. The least is 156.79 uA at ff_cold sample 10 and the greatest 158.33 uA at ff_cold sample 25.
+- INL and DNL are largest at ff_cold, where gm/ID is highest, and the same samples are worst at every corner (26 for INL, 21 for DNL). The design review of the plan expected the worst of 40 samples near 0.16 LSB and put the 99th percentile of the INL at 0.19 LSB.
+- Compliance is largest at ss_hot, where the switches and cascodes have the least room at 2.5 V.
+
+## Crossings
+
+`make crossings-csdac6s` runs the dc bench, the block's shortest, once at each crossing of signoff/csdac6s_crossings.toml without mismatch, on the same extracted netlist. These are the six crossings of csdac9 (csdac9 crossings), each at 3.0 V. The figures are in doc/csdac6s_crossings_values.csv.
+
+| Row | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | sf_hot | fs_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| full_scale uA | 157.6 | 157.6 | 157.6 | 157.6 | 157.6 | 157.6 | 149.625 to 165.375 |
+| inl LSB | 0.01269 | 0.006799 | 0.00688 | 0.01221 | 0.006816 | 0.006861 | at most 0.25 |
+| dnl LSB | 0.01512 | 0.008037 | 0.008165 | 0.0145 | 0.008095 | 0.008105 | at most 0.25 |
+
+Every row holds at every crossing, and no crossing became a corner. The INL and DNL without mismatch are the block's systematic error, largest when cold.
+
+## Faults
+
+| Fault | What it plants | Caught by |
+|---|---|---|
+| weights_swapped | the 1-LSB and 2-LSB units exchange their segment counts in the sizing, so L0 steers two segments and L1 one, with their slices scaled to match | spec:dnl, 2.047 LSB at ff_cold sample 8, and all 120 runs between 1.972 and 2.047 LSB |
+| msb_segment_moved | the lowest segment of T1 trades places with its side neighbour, a segment of the reference, in csdac6s_array | the layout check, T1 off by +1.700 um and the reference by -0.850 um in x |
+
