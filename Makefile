@@ -112,7 +112,7 @@ build/seg/decoder.trace: build/seg/decoder.vvp
 
 # TEST
 test: all check-layout encoder decoder
-	$(PYTHON) -m pytest -q -rxX -m "not strdac16_bench and not csdac6s_bench"
+	$(PYTHON) -m pytest -q -rxX -m "not strdac16_bench"
 
 # SIGNOFF
 # The run folders lie outside the project where SIGNOFF_FOLDERS says so, so that the faults of one
@@ -126,10 +126,8 @@ signoff-primitives: all
 signoff-strdac16: all
 	signoff run signoff/strdac16.toml --out $(SIGNOFF_FOLDERS)/strdac16
 	STRDAC16_SIGNOFF_RUN=$(SIGNOFF_FOLDERS)/strdac16 $(PYTHON) -m pytest -q -rxX -m strdac16_bench tests/test_strdac16_bench.py
-# The csdac6s bench test runs the eleven-state dc bench and the 64-code run at tt on two samples.
 signoff-csdac6s: all
 	signoff run signoff/csdac6s.toml --out $(SIGNOFF_FOLDERS)/csdac6s
-	$(PYTHON) -m pytest -q -rxX -m csdac6s_bench tests/test_csdac6s_bench.py
 
 # CROSSINGS
 # Outside CI: every bench once at each crossing of signoff/csdac9_crossings.toml, and compliance

@@ -105,7 +105,7 @@ The plan's section on strdac16, csdac6s, the gradient study and the CI budget ha
      - csdac6s's dc bench stepping all 64 codes took 31.4 s a run on the extracted netlist, and 240 such runs would not fit CI.
      - high
      - The dc bench of csdac6s steps eleven states and builds the 64 codes from the unit currents. Its runs can use the DC continuation of csdac9's dc bench (doc/ci-time.md, What we changed).
-     - test_eleven_states_against_all_codes in tests/test_csdac6s_bench.py runs the eleven-state dc bench and the 64-code deck (benches/csdac6s/codes.sp) through signoff sim on the extracted csdac6s at tt on two mismatch samples, and holds full scale, INL and DNL to each other within 2 %. `make signoff-csdac6s` runs it after the sign-off. The csdac6s line of doc/ci-time.md gives the time.
+     - test_eleven_states_against_all_codes in tests/test_csdac6s_bench.py runs the eleven-state dc bench and the 64-code deck (benches/csdac6s/codes.sp) through signoff sim on the schematic at tt on two mismatch samples in `make test`, and holds full scale, INL and DNL to each other within 2 %. The same test on the extracted csdac6s, in the CI run of 080adde, agreed within 0.07 % (csdac6s design note, Benches). The csdac6s line of doc/ci-time.md gives the time.
    * - N2
      - CI took 46 to 60 minutes on two cores before either block of the next release was added.
      - high

@@ -31,8 +31,6 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "strdac16_bench: the strdac16 benches on the extracted block against the "
                                        "sizing, which make signoff-strdac16 runs after its sign-off in place of "
                                        "make test")
-    config.addinivalue_line("markers", "csdac6s_bench: the eleven-state dc bench of csdac6s against a run of all 64 "
-                                       "codes, which make signoff-csdac6s runs after its sign-off in place of make test")
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -1,17 +1,12 @@
 import csv
 import re
 import subprocess
-import tomllib
 
 import pytest
 
 from conftest import ROOT
 
-# These runs go through signoff sim, so they run in the block's sign-off part of CI.
-pytestmark = pytest.mark.csdac6s_bench
-
 CONFIG = "signoff/csdac6s_codes.toml"
-TOP = "csdac6s"
 # signoff sim takes no single sample, so both benches run the first two, each with the seeds of its number.
 SAMPLES = 2
 COMPARED = ["full_scale_ua", "inl_lsb", "dnl_lsb"]
@@ -20,19 +15,15 @@ AGREEMENT = 0.02
 # The full scale against 63 LSB of the mean unary unit, 8 LSB each, within this part, so that a factor of 2
 # or a full scale read at OUTN fails.
 FULL_SCALE_TOLERANCE = 0.02
-# Only a guard against a hung run: both benches at two samples took 89 s on the extracted block with two jobs.
-HANG = 900
+# The comparison runs on the schematic, a few seconds, because on the extracted block it took 90 s of the
+# 60 minutes of CI. On the extracted block at the same samples the two agreed within 0.07 % (csdac6s, "Benches").
+HANG = 300
 
 
-def library_path(view, cell=TOP):
-    pattern = tomllib.loads((ROOT / "signoff" / "csdac6s.toml").read_text())["library"][view]
-    return ROOT / pattern.format(cell=cell)
-
-
-def simulate(out, on_layout):
-    """signoff sim of the dc and codes benches at tt, and the folder of its spec runs."""
+def simulate(out):
+    """signoff sim of the dc and codes benches at tt on the schematic, and the folder of its spec runs."""
     command = ["signoff", "sim", CONFIG, "dc", "codes", "--corner", "tt", "--samples", str(SAMPLES),
-               "--out", str(out), "-j", "2"] + ([] if on_layout else ["--schematic"])
+               "--out", str(out), "-j", "2", "--schematic"]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=HANG)
     except subprocess.TimeoutExpired:
@@ -76,15 +67,11 @@ def full_scale_by_hand(values):
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The figures of each bench and sample at tt, on the extracted block where it is drawn, else on the
-    schematic."""
-    on_layout = library_path("layout").is_file()
-    out = simulate(tmp_path_factory.mktemp("csdac6s_n1"), on_layout)
+    """The figures of each bench and sample at tt on the schematic."""
+    out = simulate(tmp_path_factory.mktemp("csdac6s_n1"))
     netlist = ran_on(out)
-    if netlist != ("layout" if on_layout else "schematic"):
-        pytest.fail(f"signoff sim ran on the {netlist}, where {library_path('layout')} "
-                    f"{'exists' if on_layout else 'is missing'}", pytrace=False)
-    print(f"csdac6s dc and codes ran on the {netlist}")
+    if netlist != "schematic":
+        pytest.fail(f"signoff sim ran on the {netlist}, not the schematic", pytrace=False)
     found = {bench: [printed(out / bench / f"tt_sample_{sample}" / "post.log") for sample in range(1, SAMPLES + 1)]
              for bench in ("dc", "codes")}
     return {"netlist": netlist, **found}

@@ -53,14 +53,14 @@ Two commands do all the set-up on a fresh machine. Each installs the Python pack
 | `make decoder` | runs the csdac6s segment decoder's testbench under Icarus on all 64 codes and checks the trace in Python |
 | `make crossings` | runs every csdac9 bench once at the six crossings of signoff/csdac9_crossings.toml, and compliance over 40 samples at two of them, strdac16's dc and settle benches once at the six crossings of signoff/strdac16_crossings.toml, and csdac6s's dc bench once at the six crossings of signoff/csdac6s_crossings.toml, outside CI |
 | `make datasheet` | writes doc/datasheet.md and doc/img/ from the last sign-off runs of csdac9, strdac16 and csdac6s and its own `signoff sim` runs |
-| `make test` | builds as `make` does, runs `make check-layout`, `make encoder` and `make decoder`, then runs the tests with pytest, all but the strdac16 and csdac6s bench tests, which `make signoff-strdac16` and `make signoff-csdac6s` run |
+| `make test` | builds as `make` does, runs `make check-layout`, `make encoder` and `make decoder`, then runs the tests with pytest, all but the strdac16 bench tests, which `make signoff-strdac16` runs |
 | `make signoff` | `signoff run signoff/csdac9.toml` on what was just built, into build/signoff/csdac9 or the folder that SIGNOFF_FOLDERS names |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` on the test cells of the mirror and the differential pair, into build/signoff/primitives or the folder that SIGNOFF_FOLDERS names |
 | `make signoff-strdac16` | `signoff run signoff/strdac16.toml` on strdac16, into build/signoff/strdac16 or the folder that SIGNOFF_FOLDERS names, then the strdac16 bench tests, which compare that run's figures with the sizing |
-| `make signoff-csdac6s` | `signoff run signoff/csdac6s.toml` on csdac6s, into build/signoff/csdac6s or the folder that SIGNOFF_FOLDERS names, then the csdac6s bench test, which compares the eleven-state dc bench with a run of all 64 codes |
+| `make signoff-csdac6s` | `signoff run signoff/csdac6s.toml` on csdac6s, into build/signoff/csdac6s or the folder that SIGNOFF_FOLDERS names |
 | `python3 doc/gradients.py` | prints the gradient study's tables from build/gds/csdac9_array.gds and build/gds/csdac6s_array.gds |
 
-The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make` and `make test`, then `make signoff-strdac16` alone, then `make signoff` and `make signoff-csdac6s` side by side with `make signoff-primitives` beside them at the lowest priority, and prints signoff/pending and the time of each part. It puts the sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
+The build needs ngspice, Magic, netgen and KLayout on PATH, the encoder needs Icarus Verilog and Yosys, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages of any that the machine lacks, then runs `make`, then `make test`, `make signoff-strdac16` and `make signoff` one after the other with `make signoff-csdac6s` beside all three from the start and `make signoff-primitives` beside `make signoff` at the lowest priority, and prints signoff/pending and the time of each part. It puts the sign-off runs in a folder outside the project, since a fault's copy of the project would otherwise take the other run's folder with it. doc/ci-time.md gives the time of each part on two cores.
 
 ## Sign-off
 

@@ -133,3 +133,34 @@ Neither block was built when we wrote these estimates, which come from the run c
 - The whole strdac16 measured 468 s in `signoff run signoff/strdac16.toml` alone on two cores (taskset -c 2,3) on commit 35277e0: drc 9 s, lvs 3 s, pex 11 s, spec 171 s for 126 runs, and faults 297 s, of which resistor_short's 120 dc runs on one core are the longest. The bench tests after it read that run's folder and took 2 s. It is over the estimate of about 5 minutes and inside its 8-minute line by 10 s.
 - A strdac16 dc run takes about 2.4 s, of which loading the kit's models takes most, with sixteen operating points and KLU. A settle run takes about 10 s on the extracted block. switch_open is judged by spec:settling, three settle runs, and both circuit faults build strdac16 alone.
 - csdac6s is over its line by about 2 minutes, almost all of it weights_swapped's 120 dc runs on one core. The fault can't run fewer, since its row has 40 samples at three corners. Either the eleven-state dc run falls to about 3.5 s, or csdac6s's sign-off runs beside csdac9's, whose faults leave one core idle for about 5 minutes.
+
+## csdac6s
+
+The whole csdac6s is far over its line. An eleven-state dc run takes about 10 s on the extracted block with wire resistance, twice the estimate above, and the sign-off runs 240 of them, 120 in the spec group and 120 in weights_swapped.
+
+| Run | Commit | Where | drc, lvs, pex | spec | faults | Bench test | Whole part |
+|---|---|---|---|---|---|---|---|
+| `make signoff-csdac6s` alone | 080adde | taskset -c 4,5, beside the CI run below on cores 0 and 1 | 77 s of pex, the three groups about 150 s | 822 s | 1194 s | 91 s | 2109 s |
+| .ci/run | 080adde | taskset -c 0,1, beside csdac9's sign-off from 798 s on | 124 s, 20 s, 164 s | 1658 s | 1332 s | 91 s | 3096 s |
+
+The CI run of 080adde ended in 3895 s, over the 60 minutes: make 75 s, make test 330 s, strdac16 393 s alone, then csdac9's sign-off in 2460 s and csdac6s's in 3096 s side by side, with the primitives beside them at the lowest priority in 2559 s. Every sign-off ended in SIGNOFF PASS. The time command gave 109.5 minutes of user time and 4 of system time, so the whole run needs 57 minutes of two cores even with neither core idle.
+
+Where a dc run's time goes, from `rusage all` in a copy of one run at tt of 080adde, pinned to one core:
+
+| Part | Seconds |
+|---|---|
+| subcircuit and parameter expansion | 3.2 |
+| netlist parsing | 1.3 |
+| transient, 53 points and 441 Newton iterations | 3.7, of it 2.4 factoring the matrix |
+| operating point at the start, 25 iterations | 0.3 |
+
+The extracted csdac6s holds 20 318 resistors, 15 582 of them on VDD among about 1000 VDD nodes, and 494 transistors. We tried three ways to make the sign-off cheaper, and kept one.
+
+- The settle bench held each code 1.1 us, as csdac9's does, and took 139 s a run. Holds of 0.4 us give 51 s a run and the same settling time within 0.013 ns at tt (csdac6s design note, Benches). Kept.
+- Contact rows every 3 um in place of every 0.34 um in the array's well-tap columns took 800 resistors out of the extracted netlist, 4 %. Not kept.
+- Two rows of via1 in place of as many as fit where each VDD band meets a strap took 93 % of the vias out but none of the resistors (21 533 after), and the transient took 726 iterations in place of 466. Not kept.
+
+The dc bench starts with every unary unit on for the same reason, since on the extracted block a start with every unit off took 190 to 380 more iterations at the three corners, 1.5 to 1.7 times the run.
+
+Two changes to CI follow, in the commit after 080adde. The test of the eleven states against the 64 codes runs on the schematic in make test, where it takes 4 s, in place of 90 s on the extracted block after the sign-off, and its result on the extracted block stays in the csdac6s design note. csdac6s's sign-off starts as soon as make has built it and runs beside make test, strdac16's sign-off and csdac9's, so that no core waits while any of them runs one job.
+

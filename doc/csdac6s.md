@@ -98,13 +98,24 @@ The benches are in benches/csdac6s and run through signoff on the extracted bloc
 - compliance sends each unit alone into OUTP and then into OUTN, the others into the other output at 1.5 V, and sweeps the output under test from 0.5 V to 2.5 V, twenty segments in all. The figure is the largest change of a unit's current over its sweep, in % of that current.
 - settle loads each output with 10 kOhm and 1 pF and steps the codes 31 to 32, 32 to 31, 31 to 0, 0 to 63 and 63 to 0, each held 0.4 us, about five times the slowest settling. The step from 31 to 0 only links the carry to the full-scale steps, and no row judges it. The figure is the time from the start of the 1 ns input edge until both outputs stay within 0.5 LSB (12.5 mV) of their value at the end of the hold.
 
-The eleven states stand for the 64 codes. tests/test_csdac6s_bench.py runs dc and codes at tt on two mismatch samples of the extracted block and holds full scale, INL and DNL to each other within 2 %, and `make signoff-csdac6s` runs it after the sign-off. On the schematic the two agree to five digits, for example an INL of 0.0532998 and 0.0533003 LSB at sample 1.
+The eleven states stand for the 64 codes. tests/test_csdac6s_bench.py runs dc and codes at tt on two mismatch samples of the schematic in `make test` and holds full scale, INL and DNL to each other within 2 %. The same test ran on the extracted block in the clean-clone CI run of 080adde, where it took 90 s of CI, and gave:
+
+| tt, extracted | Eleven states | 64 codes | Difference |
+|---|---|---|---|
+| full_scale_ua, sample 1 | 156.897 | 156.897 | 0 |
+| full_scale_ua, sample 2 | 157.473 | 157.473 | 0 |
+| inl_lsb, sample 1 | 0.0799284 | 0.0799665 | -0.048 % |
+| inl_lsb, sample 2 | 0.0685078 | 0.0685114 | -0.005 % |
+| dnl_lsb, sample 1 | 0.0564645 | 0.0564724 | -0.014 % |
+| dnl_lsb, sample 2 | 0.0529613 | 0.0529243 | +0.070 % |
+
+On the schematic the two agree within 0.002 %.
 
 The settle bench first held each code 1.1 us, as csdac9's does, and took 139 s a run on the extracted block. With holds of 0.4 us a run takes about 51 s. On the same extracted block at tt, the deck with 1.1 us holds gave 81.457 ns and the one with 0.4 us holds 81.470 ns.
 
 ## Results after extraction
 
-From `signoff run signoff/csdac6s.toml` on the working tree that became the commit adding the whole block, run on six cores, with 40 samples at each corner for full scale, INL and DNL.
+From `signoff run signoff/csdac6s.toml` in the clean-clone CI run of 080adde, with 40 samples at each corner for full scale, INL and DNL.
 
 | Row | Limit | tt | ss_hot | ff_cold | Worst | Margin |
 |---|---|---|---|---|---|---|
