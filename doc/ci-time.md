@@ -142,6 +142,7 @@ The whole csdac6s is far over its line. An eleven-state dc run takes about 10 s 
 |---|---|---|---|---|---|---|---|
 | `make signoff-csdac6s` alone | 080adde | taskset -c 4,5, beside the CI run below on cores 0 and 1 | 77 s of pex, the three groups about 150 s | 822 s | 1194 s | 91 s | 2109 s |
 | .ci/run | 080adde | taskset -c 0,1, beside csdac9's sign-off from 798 s on | 124 s, 20 s, 164 s | 1658 s | 1332 s | 91 s | 3096 s |
+| .ci/run | 2b308a8 | taskset -c 0,1, beside make test, strdac16's and csdac9's sign-offs from 79 s on | 68 s, 15 s, 142 s | 1418 s | 1943 s | in make test, 4 s | 3363 s |
 
 The CI run of 080adde ended in 3895 s, over the 60 minutes: make 75 s, make test 330 s, strdac16 393 s alone, then csdac9's sign-off in 2460 s and csdac6s's in 3096 s side by side, with the primitives beside them at the lowest priority in 2559 s. Every sign-off ended in SIGNOFF PASS. The time command gave 109.5 minutes of user time and 4 of system time, so the whole run needs 57 minutes of two cores even with neither core idle.
 
@@ -162,5 +163,19 @@ The extracted csdac6s holds 20 318 resistors, 15 582 of them on VDD among about 
 
 The dc bench starts with every unary unit on for the same reason, since on the extracted block a start with every unit off took 190 to 380 more iterations at the three corners, 1.5 to 1.7 times the run.
 
-Two changes to CI follow, in the commit after 080adde. The test of the eleven states against the 64 codes runs on the schematic in make test, where it takes 4 s, in place of 90 s on the extracted block after the sign-off, and its result on the extracted block stays in the csdac6s design note. csdac6s's sign-off starts as soon as make has built it and runs beside make test, strdac16's sign-off and csdac9's, so that no core waits while any of them runs one job.
+Two changes to CI follow in 2b308a8. The test of the eleven states against the 64 codes runs on the schematic in make test, where it takes 4 s, in place of 90 s on the extracted block after the sign-off, and its result on the extracted block stays in the csdac6s design note. csdac6s's sign-off starts as soon as make has built it and runs beside make test, strdac16's sign-off and csdac9's, so that no core waits while any of them runs one job.
+
+The CI run of 2b308a8, pinned to two cores with nothing else on them, ended in 3507 s, under the 60 minutes by 93 s. Every sign-off ended in SIGNOFF PASS.
+
+| Part | Line in the plan | 2b308a8, beside csdac6s |
+|---|---|---|
+| make | | 79 s |
+| make test | 5 min with make | 596 s, 566 s of pytest |
+| strdac16, make signoff-strdac16 | 8 min | 745 s (drc 23 s, lvs 18 s, pex 27 s, spec 284 s, faults 457 s) |
+| csdac9, make signoff | 20 min | 2041 s (drc 82 s, lvs 51 s, pex 92 s, spec 1383 s, faults 656 s) |
+| primitives | 4 min | 2087 s beside csdac9 at the lowest priority, ending with it |
+| csdac6s, make signoff-csdac6s | 15 min | 3363 s from 79 s on, beside all the others |
+| total, ci wall time | 60 min | 3507 s |
+
+Each part but make ran beside csdac6s's sign-off, so each took longer than alone, and only the total stands for its line. csdac6s needs about 35 minutes of two cores alone, over its 15 minutes by more than twice, and the whole run keeps 93 s of its 60 minutes. Another block in CI needs the dc run on the extracted block well under 10 s first.
 
